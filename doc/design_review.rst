@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan of the library went through a design review before any cell was designed, and the fixes are part of the plan. Each row gives the case that would have failed, its severity, the fix or the reason for none, and the test or run that covers it. When you change a part, the rows that name it tell you which runs must still pass, and "not built yet" means that the covering row or check comes with that part.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - With every PMOS body on VDD, each PMOS diffusion on VVDD leaks into the always-on well in sleep, about 200 pA per um of width at slow_hot. One flop then draws about 1.83 nA from VDD, 0.57 of the kit flop while powered.
+     - high
+     - The row's NWell strip is tied to VVDD. Only the latch PMOS and the header PMOS sit in VDD islands, each with its own ntap and 1.8 um (NW.b1) of PWell to the strip. The estimate falls to 0.19 nA at slow_hot.
+     - leakage_a_cell and leakage_b_cell at slow_hot, not built yet
+   * - DR2
+     - R2 keeps the clear path shut while PL is 1, so CLR = 1, PL = 1 and D = 1 write Q = 1, whereas a Liberty clear of CLR & RETN predicts Q = 0. The logic walk fails at both corners.
+     - high
+     - Asserting CLR during the pulse is a condition of use, stated in the datasheet and kept out of the logic walk by ``legal = "(RETN | !PL) & !(PL & CLR)"``. Recovery and removal of CLR to PL are characterised.
+     - logic and arcs checks of both flops, not built yet
+   * - DR3
+     - A single latch group lets SQ follow the state during the pulse, but T2 holds SQ until PL falls, so the logic walk fails on SQ and the PL falling arc contradicts the function. The arcs SE to Q, RETN to Q and SQ, and CLR to SQ were missing.
+     - high
+     - A second latch group, enabled by !PL and fed by the kept state, drives SQ. The missing arcs are characterised.
+     - logic and liberty checks of both flops, not built yet
+   * - DR4
+     - The pulse generator settles to PL = 0 for every input, so no Liberty function passes the logic walk and its arcs have no static function.
+     - high
+     - The cell runs with ``bench = "pulse"`` and a written reason. The binding pulse rows at both corners stand in for logic and arcs, and Liberty marks PL as a pulse clock for STA.
+     - pulse_margin, not built yet
+   * - DR5
+     - With only the header off, VVDD stays at 0.8 to 1.0 V under one flop, and even 200 ns at 0 V leaves a latch on VVDD enough charge to recover. The retention bench would pass a latch wired to VVDD.
+     - high
+     - After the header turns off, a bench switch pulls VVDD to VSS for a sleep of 50 us, and the bench reports the highest VVDD during that sleep.
+     - retention_a_vvdd_off, retention_b_vvdd_off and the fault latch_on_vvdd_circuit, not built yet
+   * - DR6
+     - A fault patch in the circuit description changes schematic and layout alike, so LVS stays clean. A patch of the wiring alone breaks LVS and leaves the bench without a matched netlist, which crashes the run instead of catching the fault.
+     - high
+     - The fault comes as two patches. The layout wiring patch must fail lvs, and the circuit patch must fail retention_a_errors.
+     - faults latch_on_vvdd_layout and latch_on_vvdd_circuit, not built yet
+   * - DR7
+     - With T2 bypassed the chain still shifts correctly, because a race through a second flop needs more than twice the capture width. None appeared at slow_hot with up to 200 ps of skew.
+     - high
+     - The chain bench measures, at each flop's own pin, the time from PL falling to its SI changing. Without T2 this margin turns negative by about one pulse width.
+     - chain_a_hold, chain_b_hold and the fault bypass_t2, not built yet
+   * - DR8
+     - Characterisation with 4 x 4 constraint grids and 10 to 12 bisection steps takes about 130 CPU-minutes, or about 107 minutes of CI on 2 cores. Fault builds through ``make`` would characterise again, and a copied CMake build folder rebuilds the original source.
+     - high
+     - Delay tables are 5 x 5 and constraint tables 3 x 3, one ngspice process sweeps each table, and bisection starts from the neighbouring point. The budget is 30 CPU-minutes and 60 minutes of CI on 2 cores, with each stage's time printed. Every fault builds with ``make cells`` in a fresh build folder.
+     - stage times that CI prints on every change, with the characterisation stage and the faults not built yet
+   * - DR9
+     - Sixteen flops capturing at once droop VVDD by 0.40 V behind one header and 0.13 V behind eight, while each header off draws 176 pA at tt and 1.6 nA at slow_hot from VDD. A leakage figure for the flop alone hides the header's share.
+     - medium
+     - A droop limit at every corner sets the flops per header. The leakage of a bit includes its header share, the bank's sleep state is reported, and decoupling on VVDD settles a conflict between the two bounds.
+     - header_droop, leakage_a_bit and leakage_b_bit, not built yet
+   * - DR10
+     - In this kit a longer NMOS leaks more, from 2.9 pA at L = 0.13 um to 32 pA at 0.5 um for a 0.15 um wide device at tt. A long latch PMOS kept the pass devices from writing the latch at slow_hot.
+     - medium
+     - The sizing study sweeps length for each device type and shows the write at slow_hot with the chosen latch.
+     - pulse_margin and the leakage rows at slow_hot, not built yet
+   * - DR11
+     - The sign-off simulates neither RETN recovery and removal to PL nor a min_pulse_width given as an attribute. A fixed bisection whose ends do not straddle returns an end point without any error.
+     - medium
+     - min_pulse_width is written as a timing group, the project checks RETN recovery and removal itself, and a bisection stops with an error unless its ends straddle pass and fail.
+     - the characteriser's own tests, not built yet
+   * - DR12
+     - The chain accepts even a 3 ns pulse at tt, so bounding the pulse by what the chain accepts limits nothing, and every Q path inherits the pulse width as hold time.
+     - low
+     - The pulse width lies between 1.3 and 2.5 times the least width that both flops capture.
+     - pulse_margin, not built yet
+   * - DR13
+     - The platform's power grid draws 0.44 um Metal1 rails at a 7.56 um pitch, which break M1.b and M1.e beside the first signal track of this template.
+     - medium
+     - The block gets its own power grid, with 0.30 um Metal1 rails at the 2.94 um row pitch of the template.
+     - the rail width in the template now, and the routed check once the block exists (not built yet)
+   * - DR14
+     - A Metal2 VDD line wider than 0.22 um leaves no room for a Via1 landing on the pin tracks next to it, since the landing and M2.b spacing must fit within the track pitch.
+     - medium
+     - The template draws the line 0.20 um wide and allows at most 0.22 um.
+     - ``tests/python/test_template.py::test_vdd_line_leaves_via1_landing``
+   * - DR15
+     - Gates forced onto the 0.48 um site grid make the flop about 17.8 um wide, 0.82 of the kit flop's area, where about 11 um would do.
+     - low
+     - The template and the generator place gates at rule spacing on the 5 nm grid.
+     - the area goals of both flops, not built yet
+
+Cases from the second review
+----------------------------
+
+These four cases were found by reading the plan and the specification and were not simulated. Each holds for the plan by its reasoning, so each has a fix below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - Flipped rows share the VVDD rail, so the facing row's VVDD strip starts at the shared rail. A VDD island at the usual PMOS height lies within NW.b1 of that strip and shorts the always-on well to VVDD in a bank, although each cell is clean alone.
+     - high
+     - The template records the island rule. An island ends at or below 1.14 um and stays 0.21 um above the cell bottom, so a latch island fits below the limit, while the header needs a double-height or a different layout.
+     - drc and lvs checks of the flops and the header in facing rows, not built yet
+   * - SR2
+     - An island cuts the row's VVDD strip. With two flops side by side between two taps, the strip piece between their islands carries PMOS of both flops but reaches no tap, so those bodies float. A single flop between taps passes.
+     - high
+     - The template records that every strip piece an island cuts off gets its own VVDD ntap inside the cell.
+     - abutment check of two flops side by side, not built yet
+   * - SR3
+     - With a kept 1, VVDD back on, PL = 0, RETN = 0 and CLR = 1, a controller may lower CLR and raise RETN on one edge. If RETN rises first, R1, R2 and P3 (P2 in variant B) conduct together and discharge the kept node. CLR rising as RETN falls at sleep entry does the same, and nothing limits the time between the two edges.
+     - high
+     - Non-sequential constraints between CLR falling and RETN rising, and between RETN falling and CLR rising, are characterised and given in Liberty and the datasheet.
+     - retention_a_errors and retention_b_errors with the retention bench run at those limits, not built yet
+   * - SR4
+     - The measured CLK to PL fall arc already contains the pulse width, and an edge shift on the SDC's generated clock would add it again. PL then appears to fall a pulse width late, so setup passes for data that arrives after the latch has closed, and the pulse width check sees too wide a pulse.
+     - high
+     - The width is given once, in the measured PL fall arc, and the generated clock in the SDC carries no edge shift.
+     - PL edge times that OpenSTA reports at one flop pin, compared with an ngspice run, not built yet

@@ -1,0 +1,22 @@
+// Cell builders
+#pragma once
+
+#include <memory>
+
+#include "circuits/circuit.hpp"
+#include "geometry/geometry.hpp"
+#include "template/template.hpp"
+
+namespace ilkeep::cells {
+
+// Draw a cell's layout from its circuit; throws std::runtime_error naming the spec and rule.
+std::unique_ptr<geometry::Cell> build_cell(const Circuit& circuit, const CellSpec& spec, const RowTemplate& row);
+
+// Parts shared by every family
+void draw_frame(geometry::Cell& cell, const RowTemplate& row, Coord width, bool psd_strip);
+void add_pin(geometry::Cell& cell, const geometry::Layer& metal, const geometry::Rect& rect, const std::string& net);
+
+std::unique_ptr<geometry::Cell> build_inverter(const Circuit& circuit, const CellSpec& spec, const RowTemplate& row);
+std::unique_ptr<geometry::Cell> build_tap(const Circuit& circuit, const RowTemplate& row);
+
+}  // namespace ilkeep::cells

@@ -1,0 +1,54 @@
+// Cell frame
+#include <stdexcept>
+
+#include "cells/cells.hpp"
+#include "devices/devices.hpp"
+
+namespace ilkeep::cells {
+
+using geometry::Rect;
+namespace layers = devices::layers;
+
+void add_pin(geometry::Cell& cell, const geometry::Layer& metal, const Rect& rect, const std::string& net)
+{
+    cell.add(metal, rect, net, true);
+    if (metal == layers::metal1()) {
+        cell.add(layers::metal1_pin(), rect, net, true);
+        cell.add_label(layers::metal1_text(), rect.centre(), net);
+    } else if (metal == layers::metal2()) {
+        cell.add(layers::metal2_pin(), rect, net, true);
+        cell.add_label(layers::metal2_text(), rect.centre(), net);
+    } else {
+        throw std::logic_error("pins lie on Metal1 or Metal2 only");
+    }
+}
+
+void draw_frame(geometry::Cell& cell, const RowTemplate& row, Coord width, bool psd_strip)
+{
+    if (width % row.site_width != 0)
+        throw std::runtime_error(cell.name() + ": width is not a whole number of sites");
+
+    // Draw boundary and wells
+    cell.add(layers::boundary(), {0, 0, width, row.height});
+    cell.add(layers::nwell(), {0, row.nwell_bottom, width, row.nwell_top}, "VVDD");
+    if (psd_strip)
+        cell.add(layers::psd(), {0, row.psd_bottom, width, row.psd_top});
+
+    // Draw rails and the always-on line
+    Coord half_rail = row.rail_width / 2;
+    add_pin(cell, layers::metal1(), {0, row.vss_y - half_rail, width, row.vss_y + half_rail}, "VSS");
+    add_pin(cell, layers::metal1(), {0, row.vvdd_y - half_rail, width, row.vvdd_y + half_rail}, "VVDD");
+    Coord half_line = row.vdd_line_width / 2;
+    add_pin(cell, layers::metal2(), {0, row.vdd_line_y - half_line, width, row.vdd_line_y + half_line}, "VDD");
+}
+
+std::unique_ptr<geometry::Cell> build_cell(const Circuit& circuit, const CellSpec& spec, const RowTemplate& row)
+{
+    if (circuit.family == "inverter")
+        return build_inverter(circuit, spec, row);
+    if (circuit.family == "tap")
+        return build_tap(circuit, row);
+    throw std::runtime_error(spec.path + ": family: no cell builder for '" + circuit.family + "'");
+}
+
+}  // namespace ilkeep::cells

@@ -1,0 +1,93 @@
+// ilkeep command
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "cells/cells.hpp"
+#include "circuits/circuit.hpp"
+#include "template/template.hpp"
+#include "writers/writers.hpp"
+
+namespace {
+
+struct OutputFile {
+    std::filesystem::path path;
+    std::string bytes;
+};
+
+int usage()
+{
+    std::cerr << "usage: ilkeep --template FILE --out FOLDER SPEC...\n";
+    return 2;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    std::string template_path;
+    std::filesystem::path out_folder;
+    std::vector<std::string> spec_paths;
+    for (int i = 1; i < argc; ++i) {
+        std::string argument = argv[i];
+        if (argument == "--template" && i + 1 < argc)
+            template_path = argv[++i];
+        else if (argument == "--out" && i + 1 < argc)
+            out_folder = argv[++i];
+        else if (!argument.empty() && argument[0] == '-')
+            return usage();
+        else
+            spec_paths.push_back(argument);
+    }
+    if (template_path.empty() || out_folder.empty() || spec_paths.empty())
+        return usage();
+
+    // Build every view in memory first, so a refused spec writes nothing
+    std::vector<OutputFile> outputs;
+    try {
+        ilkeep::RowTemplate row = ilkeep::read_template(template_path);
+        std::ostringstream site;
+        ilkeep::writers::write_site_lef(site, row);
+        outputs.push_back({out_folder / "lef" / (row.site_name + "_site.lef"), site.str()});
+
+        for (const auto& spec_path : spec_paths) {
+            ilkeep::CellSpec spec = ilkeep::read_spec(spec_path);
+            ilkeep::Circuit circuit = ilkeep::build_circuit(spec);
+            auto cell = ilkeep::cells::build_cell(circuit, spec, row);
+
+            std::ostringstream gds(std::ios::binary);
+            ilkeep::writers::write_gds(gds, circuit.cell, {cell.get()});
+            std::ostringstream lef;
+            ilkeep::writers::write_lef(lef, *cell, circuit, row);
+            std::ostringstream cdl;
+            ilkeep::writers::write_cdl(cdl, circuit);
+            std::ostringstream verilog;
+            ilkeep::writers::write_verilog(verilog, circuit);
+
+            outputs.push_back({out_folder / "gds" / (circuit.cell + ".gds"), gds.str()});
+            outputs.push_back({out_folder / "lef" / (circuit.cell + ".lef"), lef.str()});
+            outputs.push_back({out_folder / "cdl" / (circuit.cell + ".cdl"), cdl.str()});
+            outputs.push_back({out_folder / "verilog" / (circuit.cell + ".v"), verilog.str()});
+            std::cout << "ilkeep: built " << circuit.cell << " from " << spec_path << "\n";
+        }
+    } catch (const std::exception& error) {
+        std::cerr << "ilkeep: error: " << error.what() << "\n";
+        return 1;
+    }
+
+    // Write the views
+    for (const auto& output : outputs) {
+        std::filesystem::create_directories(output.path.parent_path());
+        std::ofstream file(output.path, std::ios::binary);
+        file.write(output.bytes.data(), static_cast<std::streamsize>(output.bytes.size()));
+        if (!file) {
+            std::cerr << "ilkeep: error: cannot write " << output.path << "\n";
+            return 1;
+        }
+    }
+    std::cout << "ilkeep: wrote " << outputs.size() << " files under " << out_folder << "\n";
+    return 0;
+}
