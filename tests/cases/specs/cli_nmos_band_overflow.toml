@@ -1,0 +1,14 @@
+# Inverter with an NMOS one grid step wider than its band
+
+cell = "ilkeep_inv_band_overflow"
+family = "inverter"
+
+[devices.MN]
+width = 0.675
+length = 0.13
+fingers = 1
+
+[devices.MP]
+width = 0.96
+length = 0.13
+fingers = 1

@@ -1,0 +1,14 @@
+# Inverter with an NMOS width off the 5 nm grid
+
+cell = "ilkeep_inv_off_grid"
+family = "inverter"
+
+[devices.MN]
+width = 0.642
+length = 0.13
+fingers = 1
+
+[devices.MP]
+width = 0.96
+length = 0.13
+fingers = 1

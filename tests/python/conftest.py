@@ -1,0 +1,56 @@
+# Generator fixtures
+from __future__ import annotations
+
+import os
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[2]
+TEMPLATE = REPO / "template" / "ilkeep_7t.toml"
+SPECS = [REPO / "specs" / "ilkeep_inv_1.toml", REPO / "specs" / "ilkeep_tap.toml"]
+CASES = REPO / "tests" / "cases"
+
+
+@pytest.fixture(scope="session")
+def generator() -> Path:
+    binary = Path(os.environ.get("ILKEEP_BIN", REPO / "build" / "cmake" / "ilkeep"))
+    if not binary.is_absolute():
+        binary = REPO / binary
+    if not binary.is_file() or not os.access(binary, os.X_OK):
+        pytest.fail(f"generator {binary} is missing; build it or set ILKEEP_BIN")
+    print(f"generator: {binary}")
+    return binary
+
+
+@pytest.fixture(scope="session")
+def run_generator(generator):
+    def run(out: Path, specs=SPECS, template: Path = TEMPLATE) -> subprocess.CompletedProcess:
+        command = [str(generator), "--template", str(template), "--out", str(out)] + [str(spec) for spec in specs]
+        print("running " + " ".join(command))
+        result = subprocess.run(command, capture_output=True, text=True, check=False)
+        print(f"exit {result.returncode}")
+        for line in (result.stdout + result.stderr).splitlines():
+            print(f"  {line}")
+        return result
+
+    return run
+
+
+@pytest.fixture(scope="session")
+def views(run_generator, tmp_path_factory) -> Path:
+    out = tmp_path_factory.mktemp("views")
+    print(f"generating views into {out}")
+    result = run_generator(out)
+    if result.returncode != 0:
+        pytest.fail(f"generator failed with exit {result.returncode}: {result.stderr.strip()}")
+    return out
+
+
+@pytest.fixture(scope="session")
+def template() -> dict:
+    print(f"loading template {TEMPLATE}")
+    with TEMPLATE.open("rb") as file:
+        return tomllib.load(file)
