@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""Generate src/rules/sg13g2_rules.hpp from the IHP SG13G2 kit files.
-
-Reads the rule values from the kit's KLayout DRC defaults
-(libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json, key
-"drc_rules", values in um / um2) and the layer names and GDS numbers from the
-kit's KLayout layer properties (libs.tech/klayout/tech/sg13g2.lyp), and writes
-a C++17 header with the values in integer nm / nm2.
-
-Every check runs before anything is written; the header is written to a
-temporary file next to the output and renamed into place only at the end, so a
-failed run leaves no output behind (and an existing header untouched).
-
-Standard library only.
-"""
+# Rule header extractor
 
 from __future__ import annotations
 
@@ -26,22 +13,16 @@ import xml.etree.ElementTree as ET
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-# --------------------------------------------------------------------------
-# Tables. Extend here.
-# --------------------------------------------------------------------------
-
+# Kit files and needed values
 KIT = "ihp-sg13g2"
 
-# Kit files, relative to <pdk-root>/<kit>.
 RULES_FILE = Path("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
 LAYERS_FILE = Path("libs.tech/klayout/tech/sg13g2.lyp")
 
 GRID_KEY = "grid"
-LENGTH = "length"  # um in the kit, nm in the header, on the grid
-AREA = "area"      # um2 in the kit, nm2 in the header, a multiple of grid**2
+LENGTH = "length"
+AREA = "area"
 
-# Needed rules: (JSON key in "drc_rules", kind). The header keeps this order.
-# The grid itself is written as grid_nm, not as a rule.
 RULES: list[tuple[str, str]] = [
     ("NW_a", LENGTH), ("NW_b", LENGTH), ("NW_b1", LENGTH), ("NW_c", LENGTH),
     ("NW_d", LENGTH), ("NW_e", LENGTH), ("NW_f", LENGTH),
@@ -60,8 +41,7 @@ RULES: list[tuple[str, str]] = [
     ("LU_a", LENGTH), ("LU_b", LENGTH),
 ]
 
-# Needed layers: (lyp name, required). An optional layer the lyp lacks is
-# skipped silently. The header lists the layers sorted by GDS number/datatype.
+# An optional layer that the lyp lacks is left out of the header.
 LAYERS: list[tuple[str, bool]] = [
     ("Activ.drawing", True),
     ("GatPoly.drawing", True),
@@ -75,22 +55,16 @@ LAYERS: list[tuple[str, bool]] = [
     ("Metal2.drawing", True),
     ("Metal2.pin", True),
     ("Metal2.text", True),
-    # 189/0: the layer the kit's DRC and LVS decks read as prBoundary.
     ("prBoundary.drawing", True),
-    # 189/4: the layer the kit's standard cells (sg13g2_stdcell.gds) draw
-    # their boundary on; the kit's .map calls it DIEAREA.
     ("prBoundary.boundary", True),
     ("Substrate.drawing", False),
 ]
 
-# The cell boundary: the header gets `cell_boundary` as an alias of the layer
-# the lyp names with this GDS number/datatype.
+# Draw the cell boundary where the kit's own cells draw theirs
 CELL_BOUNDARY_GDS = (189, 4)
 
 HEADER_PATH = "src/rules/sg13g2_rules.hpp"
 DEFAULT_OUTPUT = Path(__file__).resolve().parent.parent / HEADER_PATH
-
-# --------------------------------------------------------------------------
 
 PROG = "extract_rules.py"
 IDENT = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
@@ -98,7 +72,7 @@ SOURCE = re.compile(r"^\s*(\d+)\s*/\s*(\d+)\s*(?:@\d+)?\s*$")
 
 
 class ExtractError(Exception):
-    """A problem with the kit or its files; the message names the cause."""
+    pass
 
 
 def fail(msg: str) -> None:
@@ -106,7 +80,6 @@ def fail(msg: str) -> None:
 
 
 def rule_comment(key: str) -> str:
-    """Act_b -> Act.b, M1_c1 -> M1.c1 (the first underscore becomes the dot)."""
     return key.replace("_", ".", 1)
 
 
@@ -115,7 +88,6 @@ def _no_constant(name: str):
 
 
 def read_rules(path: Path) -> tuple[int, list[tuple[str, int, str]]]:
-    """Return (grid_nm, [(key, value in nm or nm2, kind)]) in table order."""
     if not path.is_file():
         fail(f"{path}: rules file not found")
     try:
@@ -151,7 +123,7 @@ def read_rules(path: Path) -> tuple[int, list[tuple[str, int, str]]]:
             scaled, step, unit = value * 1000, grid_nm, "nm"
         elif kind == AREA:
             scaled, step, unit = value * 1000000, grid_nm * grid_nm, "nm2"
-        else:  # a typo in the table
+        else:
             raise AssertionError(f"unknown kind {kind!r} for {key}")
         if scaled % step != 0:
             fail(f"{path}: rule {key} = {value} is off the {grid_nm} nm grid "
@@ -161,7 +133,6 @@ def read_rules(path: Path) -> tuple[int, list[tuple[str, int, str]]]:
 
 
 def read_layers(path: Path) -> list[tuple[str, int, int]]:
-    """Return [(lyp name, number, datatype)] for the needed layers present."""
     if not path.is_file():
         fail(f"{path}: layer properties file not found")
     try:
@@ -171,7 +142,7 @@ def read_layers(path: Path) -> list[tuple[str, int, int]]:
     if root.tag != "layer-properties":
         fail(f"{path}: root element is <{root.tag}>, not <layer-properties>")
 
-    # name -> set of source strings (groups may nest <properties>).
+    # Collect sources by name, since groups may nest properties
     sources: dict[str, set[str]] = {}
     for props in root.iter("properties"):
         name = (props.findtext("name") or "").strip()
@@ -273,7 +244,7 @@ def write_atomically(output: Path, text: str) -> None:
 
 
 def run(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog=PROG, description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog=PROG, description="Write the SG13G2 rule header from the kit files")
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT"),
                         help="PDK root directory (default: $PDK_ROOT)")
     parser.add_argument("--kit", default=KIT, help=f"kit name (default: {KIT})")

@@ -11,14 +11,11 @@ import pytest
 REPO = Path(__file__).resolve().parents[2]
 TEMPLATE = REPO / "template" / "ilkeep_7t.toml"
 SPECS = [REPO / "specs" / "ilkeep_inv_1.toml", REPO / "specs" / "ilkeep_tap.toml"]
-CASES = REPO / "tests" / "cases"
 
 
 @pytest.fixture(scope="session")
 def generator() -> Path:
-    binary = Path(os.environ.get("ILKEEP_BIN", REPO / "build" / "cmake" / "ilkeep"))
-    if not binary.is_absolute():
-        binary = REPO / binary
+    binary = Path(os.environ.get("ILKEEP_BIN", REPO / "build" / "cmake" / "ilkeep")).resolve()
     if not binary.is_file() or not os.access(binary, os.X_OK):
         pytest.fail(f"generator {binary} is missing; build it or set ILKEEP_BIN")
     print(f"generator: {binary}")

@@ -1,8 +1,4 @@
-"""Tests for tools/extract_rules.py (the generator of src/rules/sg13g2_rules.hpp).
-
-The script is run as a command, the way the build and a person run it. Broken
-kits are built under tmp_path from copies of the installed kit's two files.
-"""
+# Rule extractor tests
 
 from __future__ import annotations
 
@@ -27,10 +23,14 @@ LAYERS_REL = Path("libs.tech/klayout/tech/sg13g2.lyp")
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_DIR = PDK_ROOT / KIT
 
-needs_kit = pytest.mark.skipif(
-    not ((KIT_DIR / RULES_REL).is_file() and (KIT_DIR / LAYERS_REL).is_file()),
-    reason=f"the {KIT} kit is not installed under {PDK_ROOT}",
-)
+
+
+@pytest.fixture(autouse=True)
+def installed_kit():
+    # Fail rather than skip, because a missing kit must never pass
+    for rel in (RULES_REL, LAYERS_REL):
+        if not (KIT_DIR / rel).is_file():
+            pytest.fail(f"the {KIT} kit has no {rel} under {PDK_ROOT}")
 
 
 def run_script(pdk_root: Path, output: Path, kit: str = KIT) -> subprocess.CompletedProcess:
@@ -43,7 +43,6 @@ def run_script(pdk_root: Path, output: Path, kit: str = KIT) -> subprocess.Compl
 
 @pytest.fixture
 def fake_kit(tmp_path: Path) -> Path:
-    """A PDK root under tmp_path holding copies of the kit's two files."""
     root = tmp_path / "pdk"
     for rel in (RULES_REL, LAYERS_REL):
         dest = root / KIT / rel
@@ -81,7 +80,6 @@ def assert_failed(result: subprocess.CompletedProcess, out_dir: Path, *words: st
     assert list(out_dir.iterdir()) == [], "a failed run left files behind"
 
 
-@needs_kit
 def test_committed_header_equals_fresh_run_against_installed_kit(out_dir):
     out = out_dir / "sg13g2_rules.hpp"
     result = run_script(PDK_ROOT, out)
@@ -90,7 +88,6 @@ def test_committed_header_equals_fresh_run_against_installed_kit(out_dir):
         "src/rules/sg13g2_rules.hpp is stale: rerun tools/extract_rules.py"
 
 
-@needs_kit
 def test_two_runs_give_byte_identical_output(out_dir):
     first, second = out_dir / "a.hpp", out_dir / "b.hpp"
     assert run_script(PDK_ROOT, first).returncode == 0
@@ -98,7 +95,6 @@ def test_two_runs_give_byte_identical_output(out_dir):
     assert first.read_bytes() == second.read_bytes()
 
 
-@needs_kit
 def test_copied_kit_gives_same_header_as_installed_kit(fake_kit, out_dir):
     out = out_dir / "sg13g2_rules.hpp"
     result = run_script(fake_kit, out)
@@ -106,27 +102,23 @@ def test_copied_kit_gives_same_header_as_installed_kit(fake_kit, out_dir):
     assert out.read_bytes() == HEADER.read_bytes()
 
 
-@needs_kit
 def test_unknown_kit_name_fails_and_names_it(out_dir):
     result = run_script(PDK_ROOT, out_dir / "sg13g2_rules.hpp", kit="nokit")
     assert_failed(result, out_dir, "nokit")
 
 
-@needs_kit
 def test_missing_rules_json_fails_and_names_file(fake_kit, out_dir):
     rules_file(fake_kit).unlink()
     result = run_script(fake_kit, out_dir / "sg13g2_rules.hpp")
     assert_failed(result, out_dir, "sg13g2_tech_default.json")
 
 
-@needs_kit
 def test_missing_lyp_fails_and_names_file(fake_kit, out_dir):
     layers_file(fake_kit).unlink()
     result = run_script(fake_kit, out_dir / "sg13g2_rules.hpp")
     assert_failed(result, out_dir, "sg13g2.lyp")
 
 
-@needs_kit
 @pytest.mark.parametrize("rule", ["Act_b", "M1_c1", "Mn_d", "grid"])
 def test_json_without_a_needed_rule_fails_and_names_it(fake_kit, out_dir, rule):
     edit_rules(fake_kit, lambda drc: drc.pop(rule))
@@ -134,7 +126,6 @@ def test_json_without_a_needed_rule_fails_and_names_it(fake_kit, out_dir, rule):
     assert_failed(result, out_dir, "sg13g2_tech_default.json", rule)
 
 
-@needs_kit
 def test_garbled_json_fails_and_names_file(fake_kit, out_dir):
     path = rules_file(fake_kit)
     text = path.read_text(encoding="utf-8")
@@ -143,21 +134,18 @@ def test_garbled_json_fails_and_names_file(fake_kit, out_dir):
     assert_failed(result, out_dir, "sg13g2_tech_default.json")
 
 
-@needs_kit
 def test_rule_value_off_the_5nm_grid_fails_and_names_it(fake_kit, out_dir):
     edit_rules(fake_kit, lambda drc: drc.__setitem__("Act_b", 0.123))
     result = run_script(fake_kit, out_dir / "sg13g2_rules.hpp")
     assert_failed(result, out_dir, "sg13g2_tech_default.json", "Act_b", "grid")
 
 
-@needs_kit
 def test_area_rule_off_the_grid_squared_fails_and_names_it(fake_kit, out_dir):
     edit_rules(fake_kit, lambda drc: drc.__setitem__("M1_d", 0.09001))
     result = run_script(fake_kit, out_dir / "sg13g2_rules.hpp")
     assert_failed(result, out_dir, "sg13g2_tech_default.json", "M1_d")
 
 
-@needs_kit
 def test_lyp_without_metal1_drawing_fails_and_names_it(fake_kit, out_dir):
     path = layers_file(fake_kit)
     tree = ET.parse(path)
@@ -172,7 +160,6 @@ def test_lyp_without_metal1_drawing_fails_and_names_it(fake_kit, out_dir):
     assert_failed(result, out_dir, "sg13g2.lyp", "Metal1.drawing")
 
 
-@needs_kit
 def test_garbled_lyp_fails_and_names_file(fake_kit, out_dir):
     path = layers_file(fake_kit)
     text = path.read_text(encoding="utf-8")
@@ -181,7 +168,6 @@ def test_garbled_lyp_fails_and_names_file(fake_kit, out_dir):
     assert_failed(result, out_dir, "sg13g2.lyp")
 
 
-@needs_kit
 def test_failed_run_leaves_no_output_file(fake_kit, out_dir):
     rules_file(fake_kit).unlink()
     out = out_dir / "sg13g2_rules.hpp"
@@ -191,7 +177,6 @@ def test_failed_run_leaves_no_output_file(fake_kit, out_dir):
     assert list(out_dir.iterdir()) == []
 
 
-@needs_kit
 def test_failed_run_keeps_an_existing_header_unchanged(fake_kit, out_dir):
     out = out_dir / "sg13g2_rules.hpp"
     out.write_text("// old header\n", encoding="utf-8")
