@@ -28,8 +28,9 @@ std::unique_ptr<geometry::Cell> build_inverter(const Circuit& circuit, const Cel
 {
     const Device& nmos = circuit.device("MN");
     const Device& pmos = circuit.device("MP");
-    if (nmos.fingers != 1 || pmos.fingers != 1)
-        refuse(spec, "devices.MN.fingers", "the inverter builder draws one finger per device");
+    for (const Device* device : {&nmos, &pmos})
+        if (device->fingers != 1)
+            refuse(spec, "devices." + device->name + ".fingers", "the inverter builder draws one finger per device");
     if (nmos.length != pmos.length)
         refuse(spec, "devices.MP.length", "MN and MP share one gate, so their lengths must match");
 

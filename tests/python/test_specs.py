@@ -41,6 +41,7 @@ REFUSED = [
     ("cli_unknown_device.toml", "devices.MX"),
     ("cli_off_grid_width.toml", "devices.MN.width"),
     ("cli_nmos_band_overflow.toml", "devices.MN.width"),
+    ("cli_pmos_two_fingers.toml", "devices.MP.fingers"),
 ]
 
 

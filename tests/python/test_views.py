@@ -245,7 +245,7 @@ def parse_lef(path: Path) -> dict:
     for number, raw in enumerate(path.read_text().splitlines(), start=1):
         line = raw.strip()
         where = f"{path}:{number}"
-        if not line:
+        if not line or line.startswith("#"):
             continue
         if ended:
             pytest.fail(f"{where}: text after END LIBRARY: {raw!r}")

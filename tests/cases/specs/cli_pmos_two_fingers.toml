@@ -1,0 +1,14 @@
+# Inverter with a two-finger PMOS, which the builder does not draw yet
+
+cell = "ilkeep_inv_pmos_fingers"
+family = "inverter"
+
+[devices.MN]
+width = 0.64
+length = 0.13
+fingers = 1
+
+[devices.MP]
+width = 0.96
+length = 0.13
+fingers = 2
