@@ -120,7 +120,8 @@ CellSpec read_spec(const std::string& path)
     try {
         root = toml::parse_file(path);
     } catch (const toml::parse_error& error) {
-        throw std::runtime_error(path + ": " + std::string(error.description()));
+        throw std::runtime_error(path + ":" + std::to_string(error.source().begin.line) + ": " +
+                                 std::string(error.description()));
     }
 
     CellSpec spec;

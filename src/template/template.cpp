@@ -61,7 +61,12 @@ public:
             auto number = element.value<double>();
             if (!number)
                 fail(group + "." + key, "not a list of numbers");
-            Coord nm = geometry::from_um(*number);
+            Coord nm = 0;
+            try {
+                nm = geometry::from_um(*number);
+            } catch (const std::invalid_argument&) {
+                fail(group + "." + key, "not a whole number of nm");
+            }
             if (nm % rules::grid_nm != 0)
                 fail(group + "." + key, "off the grid");
             result.push_back(nm);
@@ -117,7 +122,8 @@ RowTemplate read_template(const std::string& path)
     try {
         root = toml::parse_file(path);
     } catch (const toml::parse_error& error) {
-        throw std::runtime_error(path + ": " + std::string(error.description()));
+        throw std::runtime_error(path + ":" + std::to_string(error.source().begin.line) + ": " +
+                                 std::string(error.description()));
     }
 
     Reader reader(root, path);

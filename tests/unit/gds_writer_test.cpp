@@ -80,7 +80,7 @@ std::string bytes_of(std::initializer_list<int> values)
 
 // Known encodings
 
-TEST(GdsReal, OneIsSixteenToTheOneTimesOneSixteenth)
+TEST(GdsReal, OneHasExponentSixtyFive)
 {
     EXPECT_EQ(gds_real(1.0), 0x4110000000000000u);
 }
@@ -188,8 +188,16 @@ TEST(GdsWriter, PlacedCellComesFirst)
     parent.add_instance(child, {Orientation::N, {0, 0}});
     auto names = records_of_type(records_of(gds_bytes({&parent})), 0x0606);
     ASSERT_EQ(names.size(), 2u);
-    EXPECT_EQ(names[0].payload, "child");
+    EXPECT_EQ(names[0].payload, std::string("child\0", 6));
     EXPECT_EQ(names[1].payload, "parent");
+}
+
+TEST(GdsWriter, CoordinateAtThirtyTwoBitLimitsIsWritten)
+{
+    Cell cell("edge");
+    cell.add(metal1, {-2147483648LL, 0, 2147483647LL, 100});
+    std::ostringstream out(std::ios::binary);
+    EXPECT_NO_THROW(write_gds(out, "ilkeep_unit", {&cell}));
 }
 
 TEST(GdsWriter, CoordinateBeyondThirtyTwoBitsThrows)
@@ -198,6 +206,10 @@ TEST(GdsWriter, CoordinateBeyondThirtyTwoBitsThrows)
     cell.add(metal1, {0, 0, 2147483648LL, 100});
     std::ostringstream out(std::ios::binary);
     EXPECT_THROW(write_gds(out, "ilkeep_unit", {&cell}), std::out_of_range);
+
+    Cell low("low");
+    low.add(metal1, {-2147483649LL, 0, 0, 100});
+    EXPECT_THROW(write_gds(out, "ilkeep_unit", {&low}), std::out_of_range);
 }
 
 }  // namespace

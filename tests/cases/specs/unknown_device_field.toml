@@ -1,0 +1,17 @@
+# Inverter, drive 1, with a misspelt fingers field
+
+cell = "ilkeep_inv_1"
+family = "inverter"
+
+[options]
+drive = 1
+
+[devices.MN]
+width = 0.64
+length = 0.13
+finger = 1
+
+[devices.MP]
+width = 0.96
+length = 0.13
+fingers = 1

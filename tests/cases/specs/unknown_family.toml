@@ -1,0 +1,17 @@
+# Inverter, drive 1, with an unknown family
+
+cell = "ilkeep_inv_1"
+family = "buffer"
+
+[options]
+drive = 1
+
+[devices.MN]
+width = 0.64
+length = 0.13
+fingers = 1
+
+[devices.MP]
+width = 0.96
+length = 0.13
+fingers = 1

@@ -1,0 +1,17 @@
+# Inverter, drive 1, with an NMOS width off the 5 nm grid
+
+cell = "ilkeep_inv_1"
+family = "inverter"
+
+[options]
+drive = 1
+
+[devices.MN]
+width = 0.642
+length = 0.13
+fingers = 1
+
+[devices.MP]
+width = 0.96
+length = 0.13
+fingers = 1
