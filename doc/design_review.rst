@@ -82,7 +82,7 @@ Findings
    * - DR14
      - A Metal2 VDD line wider than 0.22 um leaves no room for a Via1 landing on the pin tracks next to it, since the landing and M2.b spacing must fit within the track pitch.
      - medium
-     - The template draws the line 0.20 um wide and allows at most 0.22 um.
+     - The template draws the line 0.20 um wide on the pin track at 1.68 um and allows at most 0.22 um. A landing on a neighbouring track runs along the line, so that only its 0.10 um half height faces it.
      - ``tests/python/test_template.py::test_vdd_line_leaves_via1_landing``
    * - DR15
      - Gates forced onto the 0.48 um site grid make the flop about 17.8 um wide, 0.82 of the kit flop's area, where about 11 um would do.

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <memory>
+#include <vector>
 
 #include "circuits/circuit.hpp"
 #include "geometry/geometry.hpp"
@@ -14,7 +15,11 @@ std::unique_ptr<geometry::Cell> build_cell(const Circuit& circuit, const CellSpe
 
 // Parts shared by every family
 void draw_frame(geometry::Cell& cell, const RowTemplate& row, Coord width, bool psd_strip);
-void add_pin(geometry::Cell& cell, const geometry::Layer& metal, const geometry::Rect& rect, const std::string& net);
+void add_pin(geometry::Cell& cell, const geometry::Layer& metal, const geometry::Rect& rect, const std::string& net,
+             bool label = true);
+
+// Metal2 track positions inside a cell of the given width
+std::vector<Coord> metal2_tracks(const RowTemplate& row, Coord width);
 
 std::unique_ptr<geometry::Cell> build_inverter(const Circuit& circuit, const CellSpec& spec, const RowTemplate& row);
 std::unique_ptr<geometry::Cell> build_tap(const Circuit& circuit, const RowTemplate& row);

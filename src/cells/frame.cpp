@@ -9,18 +9,28 @@ namespace ilkeep::cells {
 using geometry::Rect;
 namespace layers = devices::layers;
 
-void add_pin(geometry::Cell& cell, const geometry::Layer& metal, const Rect& rect, const std::string& net)
+void add_pin(geometry::Cell& cell, const geometry::Layer& metal, const Rect& rect, const std::string& net, bool label)
 {
     cell.add(metal, rect, net, true);
     if (metal == layers::metal1()) {
         cell.add(layers::metal1_pin(), rect, net, true);
-        cell.add_label(layers::metal1_text(), rect.centre(), net);
+        if (label)
+            cell.add_label(layers::metal1_text(), rect.centre(), net);
     } else if (metal == layers::metal2()) {
         cell.add(layers::metal2_pin(), rect, net, true);
-        cell.add_label(layers::metal2_text(), rect.centre(), net);
+        if (label)
+            cell.add_label(layers::metal2_text(), rect.centre(), net);
     } else {
         throw std::logic_error("pins lie on Metal1 or Metal2 only");
     }
+}
+
+std::vector<Coord> metal2_tracks(const RowTemplate& row, Coord width)
+{
+    std::vector<Coord> tracks;
+    for (Coord x = row.metal2_x_offset; x < width; x += row.metal2_pitch)
+        tracks.push_back(x);
+    return tracks;
 }
 
 void draw_frame(geometry::Cell& cell, const RowTemplate& row, Coord width, bool psd_strip)

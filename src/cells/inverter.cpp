@@ -88,21 +88,49 @@ std::unique_ptr<geometry::Cell> build_inverter(const Circuit& circuit, const Cel
     if (contact_bottom < 0)
         refuse(spec, "devices", "no pin track between the devices keeps Cnt.e for the gate contact");
 
-    // Draw the gate contact and its input pad
+    // Size Via1 landings on Metal1, with the end cap across the Metal2 track
+    Coord landing_half_x = rules::V1_a / 2 + rules::V1_c1;
+    Coord landing_half_y = rules::V1_a / 2 + rules::V1_c;
+    Coord rail_clear_low = row.vss_y + row.rail_width / 2 + rules::M1_b;
+    Coord rail_clear_high = row.vvdd_y - row.rail_width / 2 - rules::M1_b;
+    auto tracks = metal2_tracks(row, width);
+
+    // Draw the gate contact and its input pad, reaching the nearest Metal2 track on the left
     Coord contact_right = output.x0 - rules::M1_b - rules::M1_c1;
     Coord contact_left = contact_right - rules::Cnt_a;
     Rect contact = devices::draw_poly_contact(*cell, contact_left, contact_bottom, gate, "A");
-    Coord pad_width = contact.width() + 2 * rules::M1_c1;
-    Coord pad_height = std::max(contact.height() + 2 * rules::M1_c1, round_up((rules::M1_d + pad_width - 1) / pad_width, rules::grid_nm));
-    Coord low = vss.y1 + rules::M1_b;
-    Coord high = vvdd.y0 - rules::M1_b;
-    Coord pad_bottom = std::clamp(contact.centre().y - pad_height / 2 / rules::grid_nm * rules::grid_nm, low, high - pad_height);
-    Rect pad{contact.x0 - rules::M1_c1, pad_bottom, contact.x1 + rules::M1_c1, pad_bottom + pad_height};
-    if (!pad.contains(contact.expanded(rules::M1_c1, rules::M1_c1)) || pad.y1 > high)
-        refuse(spec, "devices", "the input pad does not fit between the supply straps with M1.b");
-    if (pad.x0 < row.side_metal1 || contact.x0 - rules::Cnt_d < row.side_poly)
-        refuse(spec, "devices", "the input pad lies too close to the cell side");
+    if (contact.x0 - rules::Cnt_d < row.side_poly)
+        refuse(spec, "devices", "the gate contact lies too close to the cell side");
+    Coord input_track = -1;
+    for (Coord x : tracks)
+        if (x - landing_half_x >= row.side_metal1 && x + landing_half_x <= contact.x1 + rules::M1_c1)
+            input_track = x;
+    if (input_track < 0)
+        refuse(spec, "devices", "no Metal2 track reaches the input pad");
+    Coord track_y = contact.centre().y;
+    Rect pad{input_track - landing_half_x, track_y - landing_half_y, contact.x1 + rules::M1_c1, track_y + landing_half_y};
+    if (pad.area() < rules::M1_d || !pad.contains(contact) || pad.y0 < vss.y1 + rules::M1_b || pad.y1 > vvdd.y0 - rules::M1_b)
+        refuse(spec, "devices", "the input pad does not fit between the supply straps with M1.b and M1.d");
     add_pin(*cell, layers::metal1(), pad, "A");
+
+    // Reach the output from the first Metal2 track on its right at every free pin track
+    Coord output_track = -1;
+    for (Coord x : tracks)
+        if (output_track < 0 && x - landing_half_x >= output.x0)
+            output_track = x;
+    if (output_track < 0 || output_track + landing_half_x > width - row.side_metal1)
+        refuse(spec, "devices", "no Metal2 track reaches the output strap inside the cell");
+    for (Coord y : row.pin_tracks) {
+        Rect landing{std::min(output_track - landing_half_x, output.x1), y - landing_half_y, output_track + landing_half_x,
+                     y + landing_half_y};
+        bool beside_line = y == row.vdd_line_y;
+        bool on_strap = landing.y0 >= output.y0 && landing.y1 <= output.y1;
+        bool clear_of_rails = landing.y0 >= rail_clear_low && landing.y1 <= rail_clear_high;
+        bool clear_of_input = landing.y0 >= pad.y1 + rules::M1_b || landing.y1 <= pad.y0 - rules::M1_b ||
+                              landing.x0 >= pad.x1 + rules::M1_b;
+        if (!beside_line && on_strap && clear_of_rails && clear_of_input)
+            add_pin(*cell, layers::metal1(), landing, "Y", false);
+    }
     return cell;
 }
 

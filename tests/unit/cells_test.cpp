@@ -69,17 +69,44 @@ TEST(Cells, InverterMetal1OnGrid)
     expect_metal1_on_grid(*cell);
 }
 
-TEST(Cells, InverterHasPinsForEverySignal)
+TEST(Cells, InverterLabelsEverySignalOnce)
 {
     auto cell = cell_of(source_path("specs/ilkeep_inv_1.toml"), real_row());
-    int a_pins = 0;
-    int y_pins = 0;
-    for (const auto& shape : cell->on_layer(layers::metal1_pin())) {
-        a_pins += shape.net == "A";
-        y_pins += shape.net == "Y";
+    int a_labels = 0;
+    int y_labels = 0;
+    for (const auto& label : cell->labels()) {
+        a_labels += label.text == "A";
+        y_labels += label.text == "Y";
     }
-    EXPECT_EQ(a_pins, 1);
-    EXPECT_EQ(y_pins, 1);
+    EXPECT_EQ(a_labels, 1);
+    EXPECT_EQ(y_labels, 1);
+}
+
+// Find a Via1 landing on a pin shape at a Metal2 and pin track crossing clear of the VDD line.
+bool has_via1_landing(const geometry::Cell& cell, const RowTemplate& row, const std::string& net)
+{
+    Coord half_x = rules::V1_a / 2 + rules::V1_c1;
+    Coord half_y = rules::V1_a / 2 + rules::V1_c;
+    Coord width = cell.on_layer(layers::boundary()).front().rect.width();
+    for (Coord x : metal2_tracks(row, width))
+        for (Coord y : row.pin_tracks) {
+            if (y == row.vdd_line_y)
+                continue;
+            geometry::Rect landing{x - half_x, y - half_y, x + half_x, y + half_y};
+            for (const auto& shape : cell.on_layer(layers::metal1_pin()))
+                if (shape.net == net && shape.rect.contains(landing))
+                    return true;
+        }
+    return false;
+}
+
+TEST(Cells, InverterPinsHoldVia1LandingOnTrackCrossings)
+{
+    RowTemplate row = real_row();
+    auto cell = cell_of(source_path("specs/ilkeep_inv_1.toml"), row);
+    EXPECT_TRUE(has_via1_landing(*cell, row, "A"));
+    EXPECT_TRUE(has_via1_landing(*cell, row, "Y"));
+    EXPECT_FALSE(has_via1_landing(*cell, row, "VSS"));
 }
 
 TEST(Cells, NmosWiderThanBandIsRefused)
