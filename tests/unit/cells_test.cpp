@@ -1,5 +1,8 @@
 // Cell builder tests
+#include <filesystem>
+#include <fstream>
 #include <memory>
+#include <sstream>
 #include <string>
 
 #include <gtest/gtest.h>
@@ -114,6 +117,32 @@ TEST(Cells, NmosWiderThanBandIsRefused)
     std::string path = source_path("tests/cases/specs/wide_nmos.toml");
     std::string message = runtime_error_of([&] { cell_of(path, real_row()); });
     EXPECT_TRUE(names_all(message, {path, "devices.MN.width"}));
+}
+
+// Write the real inverter spec with another PMOS width.
+std::string inverter_with_pmos_width(const std::string& width)
+{
+    std::ifstream in(source_path("specs/ilkeep_inv_1.toml"));
+    std::stringstream text;
+    text << in.rdbuf();
+    std::string body = text.str();
+    std::size_t device = body.find("[devices.MP]");
+    std::size_t line = body.find("width = ", device);
+    std::size_t end = body.find('\n', line);
+    body.replace(line, end - line, "width = " + width);
+    auto path = std::filesystem::temp_directory_path() / ("ilkeep_inv_pmos_" + width + ".toml");
+    std::ofstream(path) << body;
+    return path.string();
+}
+
+TEST(Cells, PmosAtBandBottomIsAcceptedAndOneStepPastIsRefused)
+{
+    RowTemplate row = real_row();
+    Coord band = row.pmos_top - row.pmos_bottom_min;
+    ASSERT_EQ(band, 1030);
+    EXPECT_NO_THROW(cell_of(inverter_with_pmos_width("1.03"), row));
+    std::string past = inverter_with_pmos_width("1.035");
+    EXPECT_TRUE(names_all(runtime_error_of([&] { cell_of(past, row); }), {past, "devices.MP.width"}));
 }
 
 // Tap
