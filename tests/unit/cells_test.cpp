@@ -1,9 +1,11 @@
 // Cell builder tests
+#include <algorithm>
 #include <filesystem>
 #include <fstream>
 #include <memory>
 #include <sstream>
 #include <string>
+#include <vector>
 
 #include <gtest/gtest.h>
 
@@ -58,19 +60,6 @@ void expect_metal1_on_grid(const geometry::Cell& cell)
 }
 
 // Inverter
-
-TEST(Cells, InverterBoundaryFillsWholeSites)
-{
-    RowTemplate row = real_row();
-    auto cell = cell_of(source_path("specs/ilkeep_inv_1.toml"), row);
-    expect_boundary_fills_whole_sites(*cell, row);
-}
-
-TEST(Cells, InverterMetal1OnGrid)
-{
-    auto cell = cell_of(source_path("specs/ilkeep_inv_1.toml"), real_row());
-    expect_metal1_on_grid(*cell);
-}
 
 TEST(Cells, InverterLabelsEverySignalOnce)
 {
@@ -145,20 +134,35 @@ TEST(Cells, PmosAtBandBottomIsAcceptedAndOneStepPastIsRefused)
     EXPECT_TRUE(names_all(runtime_error_of([&] { cell_of(past, row); }), {past, "devices.MP.width"}));
 }
 
-// Tap
+// Every spec
 
-TEST(Cells, TapBoundaryFillsWholeSites)
+std::vector<std::string> spec_paths()
+{
+    std::vector<std::string> paths;
+    for (const auto& entry : std::filesystem::directory_iterator(source_path("specs")))
+        if (entry.path().extension() == ".toml")
+            paths.push_back(entry.path().string());
+    std::sort(paths.begin(), paths.end());
+    return paths;
+}
+
+class EverySpec : public ::testing::TestWithParam<std::string> {};
+
+TEST_P(EverySpec, BoundaryFillsWholeSites)
 {
     RowTemplate row = real_row();
-    auto cell = cell_of(source_path("specs/ilkeep_tap.toml"), row);
-    expect_boundary_fills_whole_sites(*cell, row);
+    expect_boundary_fills_whole_sites(*cell_of(GetParam(), row), row);
 }
 
-TEST(Cells, TapMetal1OnGrid)
+TEST_P(EverySpec, Metal1OnGrid)
 {
-    auto cell = cell_of(source_path("specs/ilkeep_tap.toml"), real_row());
-    expect_metal1_on_grid(*cell);
+    expect_metal1_on_grid(*cell_of(GetParam(), real_row()));
 }
+
+INSTANTIATE_TEST_SUITE_P(Specs, EverySpec, ::testing::ValuesIn(spec_paths()),
+                         [](const ::testing::TestParamInfo<std::string>& info) {
+                             return std::filesystem::path(info.param).stem().string();
+                         });
 
 }  // namespace
 }  // namespace ilkeep::cells
