@@ -48,9 +48,9 @@ std::unique_ptr<geometry::Cell> build_inverter(const Circuit& circuit, const Cel
     if (pmos_bottom < row.pmos_bottom_min)
         refuse(spec, "devices.MP.width", "reaches below the PMOS band, which starts NW.c inside the NWell");
 
-    auto n = devices::draw_mos(*cell, {nmos.width, nmos.length, 1, active_left, row.nmos_bottom, {"VSS", "Y"}, "A"});
-    auto p = devices::draw_mos(*cell, {pmos.width, pmos.length, 1, active_left, pmos_bottom, {"VVDD", "Y"}, "A"});
-    if (n.gates.front().x0 - active_left + active_left < row.side_gate)
+    auto n = devices::draw_mos(*cell, {nmos.width, nmos.length, 1, active_left, row.nmos_bottom, {"VSS", "Y"}, "A", false});
+    auto p = devices::draw_mos(*cell, {pmos.width, pmos.length, 1, active_left, pmos_bottom, {"VVDD", "Y"}, "A", false});
+    if (n.gates.front().x0 < row.side_gate)
         refuse(spec, "devices.MN.length", "gate lies closer than pSD.j to the cell side");
 
     // Join the gates

@@ -103,7 +103,8 @@ MosGeometry draw_mos(Cell& cell, const MosPlacement& placement)
     for (int finger = 0; finger < placement.fingers; ++finger) {
         Coord x = placement.active_left + end_diffusion() + finger * (placement.length + inner_diffusion());
         Rect gate{x, placement.active_bottom - rules::Gat_c, x + placement.length, top + rules::Gat_c};
-        cell.add(layers::poly(), gate, placement.gate_net);
+        if (placement.draw_gates)
+            cell.add(layers::poly(), gate, placement.gate_net);
         result.gates.push_back(gate);
     }
 
