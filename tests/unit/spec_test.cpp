@@ -1,5 +1,6 @@
 // Spec reader and circuit tests
 #include <string>
+#include <vector>
 
 #include <gtest/gtest.h>
 
@@ -55,47 +56,32 @@ TEST(Spec, TapBuildsSupplyPortsOnly)
 
 // Refused specs
 
-TEST(Spec, UnknownTopLevelKeyIsRefused)
+struct Refusal {
+    std::string file;
+    std::vector<std::string> words;
+};
+
+class SpecRefusal : public ::testing::TestWithParam<Refusal> {};
+
+TEST_P(SpecRefusal, NamesFileAndKey)
 {
-    std::string path = case_path("unknown_top_key.toml");
-    EXPECT_TRUE(names_all(refusal_of(path), {path, "library", "unknown key"}));
+    std::string path = case_path(GetParam().file);
+    std::vector<std::string> words = GetParam().words;
+    words.insert(words.begin(), path);
+    EXPECT_TRUE(names_all(refusal_of(path), words));
 }
 
-TEST(Spec, UnknownDeviceFieldIsRefused)
-{
-    std::string path = case_path("unknown_device_field.toml");
-    EXPECT_TRUE(names_all(refusal_of(path), {path, "devices.MN.finger", "unknown key"}));
-}
-
-TEST(Spec, DeviceTheInverterLacksIsRefused)
-{
-    std::string path = case_path("unknown_device.toml");
-    EXPECT_TRUE(names_all(refusal_of(path), {path, "devices.MX"}));
-}
-
-TEST(Spec, WidthOffGridIsRefused)
-{
-    std::string path = case_path("width_off_grid.toml");
-    EXPECT_TRUE(names_all(refusal_of(path), {path, "devices.MN.width", "grid"}));
-}
-
-TEST(Spec, MissingDeviceIsRefused)
-{
-    std::string path = case_path("missing_device.toml");
-    EXPECT_TRUE(names_all(refusal_of(path), {path, "devices.MP"}));
-}
-
-TEST(Spec, UnknownFamilyIsRefused)
-{
-    std::string path = case_path("unknown_family.toml");
-    EXPECT_TRUE(names_all(refusal_of(path), {path, "family", "buffer"}));
-}
-
-TEST(Spec, MissingFileIsRefused)
-{
-    std::string path = case_path("absent.toml");
-    EXPECT_TRUE(names_all(refusal_of(path), {path}));
-}
+INSTANTIATE_TEST_SUITE_P(
+    Cases, SpecRefusal,
+    ::testing::Values(
+        Refusal{"unknown_top_key.toml", {"library", "unknown key"}},
+        Refusal{"unknown_device_field.toml", {"devices.MN.finger", "unknown key"}},
+        Refusal{"unknown_device.toml", {"devices.MX"}},
+        Refusal{"width_off_grid.toml", {"devices.MN.width", "grid"}},
+        Refusal{"missing_device.toml", {"devices.MP"}},
+        Refusal{"unknown_family.toml", {"family", "buffer"}},
+        Refusal{"absent.toml", {}}),
+    [](const ::testing::TestParamInfo<Refusal>& info) { return info.param.file.substr(0, info.param.file.find('.')); });
 
 }  // namespace
 }  // namespace ilkeep

@@ -43,47 +43,32 @@ TEST(Template, RealTemplateReads)
 
 // Refused templates
 
-TEST(Template, MissingFileIsRefused)
+struct Refusal {
+    std::string file;
+    std::vector<std::string> words;
+};
+
+class TemplateRefusal : public ::testing::TestWithParam<Refusal> {};
+
+TEST_P(TemplateRefusal, NamesFileAndKey)
 {
-    std::string path = case_path("absent.toml");
-    EXPECT_TRUE(names_all(refusal_of(path), {path}));
+    std::string path = case_path(GetParam().file);
+    std::vector<std::string> words = GetParam().words;
+    words.insert(words.begin(), path);
+    EXPECT_TRUE(names_all(refusal_of(path), words));
 }
 
-TEST(Template, UnterminatedStringIsRefused)
-{
-    std::string path = case_path("unterminated_string.toml");
-    EXPECT_TRUE(names_all(refusal_of(path), {path}));
-}
-
-TEST(Template, UnknownKeyIsRefused)
-{
-    std::string path = case_path("unknown_key.toml");
-    EXPECT_TRUE(names_all(refusal_of(path), {path, "rails.spacing", "unknown key"}));
-}
-
-TEST(Template, ValueOffGridIsRefused)
-{
-    std::string path = case_path("off_grid.toml");
-    EXPECT_TRUE(names_all(refusal_of(path), {path, "site.width", "grid"}));
-}
-
-TEST(Template, PinTrackOffWholeNanometreIsRefused)
-{
-    std::string path = case_path("pin_track_off_nm.toml");
-    EXPECT_TRUE(names_all(refusal_of(path), {path, "pin_tracks.y"}));
-}
-
-TEST(Template, HeightOffTracksTimesPitchIsRefused)
-{
-    std::string path = case_path("height_off_tracks.toml");
-    EXPECT_TRUE(names_all(refusal_of(path), {path, "site.height"}));
-}
-
-TEST(Template, VddLineAboveMaxWidthIsRefused)
-{
-    std::string path = case_path("vdd_line_too_wide.toml");
-    EXPECT_TRUE(names_all(refusal_of(path), {path, "vdd_line.width", "max_width"}));
-}
+INSTANTIATE_TEST_SUITE_P(
+    Cases, TemplateRefusal,
+    ::testing::Values(
+        Refusal{"absent.toml", {}},
+        Refusal{"unterminated_string.toml", {}},
+        Refusal{"unknown_key.toml", {"rails.spacing", "unknown key"}},
+        Refusal{"off_grid.toml", {"site.width", "grid"}},
+        Refusal{"pin_track_off_nm.toml", {"pin_tracks.y"}},
+        Refusal{"height_off_tracks.toml", {"site.height"}},
+        Refusal{"vdd_line_too_wide.toml", {"vdd_line.width", "max_width"}}),
+    [](const ::testing::TestParamInfo<Refusal>& info) { return info.param.file.substr(0, info.param.file.find('.')); });
 
 }  // namespace
 }  // namespace ilkeep

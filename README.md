@@ -6,7 +6,7 @@ You give the generator a cell spec and it draws the layout and writes the schema
 
 ## Cells
 
-This release draws the cells below. The other cells of the first release are listed with their reasons in `signoff/pending`.
+This release draws the cells below, with the sizes of the LEF that `make` writes. The other cells of the first release are listed with their reasons in `signoff/pending`.
 
 | Cell | Function | Size (um) |
 |---|---|---|
