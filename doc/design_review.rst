@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library went through a design review before any cell was designed, and the fixes are part of the plan. Each row gives the case that would have failed, its severity, the fix or the reason for none, and the test or run that covers it. When you change a part, the rows that name it tell you which runs must still pass, and "not built yet" means that the covering row or check comes with that part. The figures in the findings are estimates from the first review's hand netlists of about 33 devices, simulated in ngspice with the kit's models and no parasitics, and are not results of the cells.
+The plan of the library went through a design review before any cell was designed, and the fixes are part of the plan. Each row gives the case that would have failed, its severity, the fix or the reason for none, and the test or run that covers it. When you change a part, the rows that name it tell you which runs must still pass, and "not built yet" means that the covering row or check comes with that part. The figures in the findings are estimates from the first review's netlists of about 33 devices, written from the paper's prose, simulated in ngspice with the kit's models and no parasitics, and are not results of the cells.
 
 Findings
 --------
