@@ -106,7 +106,7 @@ These four cases were found by reading the plan and the specification and were n
    * - SR1
      - Flipped rows share the VVDD rail, so the facing row's VVDD strip starts at the shared rail. A VDD island at the usual PMOS height lies within NW.b1 of that strip and shorts the always-on well to VVDD in a bank, although each cell is clean alone.
      - high
-     - The template records the island rule. An island ends at or below 1.14 um and stays 0.21 um above the cell bottom, so a latch island fits below the limit, while the header needs a double-height or a different layout.
+     - The template records the island rule. An island lies between 0.31 um and 1.14 um, so a latch PMOS of up to 0.21 um fits in it, while the header needs a double-height or a different layout.
      - drc and lvs checks of the flops and the header in facing rows, not built yet
    * - SR2
      - An island cuts the row's VVDD strip. With two flops side by side between two taps, the strip piece between their islands carries PMOS of both flops but reaches no tap, so those bodies float. A single flop between taps passes.

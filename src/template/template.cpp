@@ -224,6 +224,8 @@ RowTemplate read_template(const std::string& path)
         reader.fail("islands.gap", "must equal NW.b1");
     if (row.island_top_max > row.height - rules::NW_b1)
         reader.fail("islands.top_max", "breaks NW.b1 to the facing row's strip");
+    if (2 * row.island_bottom_min < rules::NW_b)
+        reader.fail("islands.bottom_min", "leaves less than NW.b to an island of the facing row");
     if (row.tap_pitch / 2 > rules::LU_b)
         reader.fail("taps.pitch", "leaves cells more than LU.b from a tap");
     return row;

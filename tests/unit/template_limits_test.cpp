@@ -73,6 +73,7 @@ INSTANTIATE_TEST_SUITE_P(
         Limit{"devices", "pmos_top", "2.63", "2.635", "devices.pmos_top"},
         Limit{"devices", "nmos_bottom", "0.30", "0.295", "devices.nmos_bottom"},
         Limit{"islands", "top_max", "1.14", "1.145", "islands.top_max"},
+        Limit{"islands", "bottom_min", "0.31", "0.305", "islands.bottom_min"},
         Limit{"taps", "pitch", "40.0", "40.01", "taps.pitch"}),
     [](const ::testing::TestParamInfo<Limit>& info) { return info.param.group + "_" + info.param.key; });
 
