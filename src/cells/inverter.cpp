@@ -9,13 +9,9 @@ namespace ilkeep::cells {
 
 using geometry::Rect;
 namespace layers = devices::layers;
+using geometry::round_up;
 
 namespace {
-
-Coord round_up(Coord value, Coord step)
-{
-    return (value + step - 1) / step * step;
-}
 
 [[noreturn]] void refuse(const CellSpec& spec, const std::string& key, const std::string& message)
 {

@@ -9,15 +9,7 @@ namespace ilkeep::cells {
 
 using geometry::Rect;
 namespace layers = devices::layers;
-
-namespace {
-
-Coord round_up(Coord value, Coord step)
-{
-    return (value + step - 1) / step * step;
-}
-
-}  // namespace
+using geometry::round_up;
 
 std::unique_ptr<geometry::Cell> build_tap(const Circuit& circuit, const RowTemplate& row)
 {

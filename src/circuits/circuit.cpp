@@ -80,12 +80,10 @@ Coord spec_length(const toml::node_view<const toml::node>& node, const std::stri
         refuse(path, key, node ? "not a number" : "missing");
     Coord nm = 0;
     try {
-        nm = geometry::from_um(*value);
-    } catch (const std::invalid_argument&) {
-        refuse(path, key, "not a whole number of nm");
+        nm = geometry::from_um_on_grid(*value, rules::grid_nm);
+    } catch (const std::invalid_argument& error) {
+        refuse(path, key, error.what());
     }
-    if (nm % rules::grid_nm != 0)
-        refuse(path, key, "off the " + std::to_string(rules::grid_nm) + " nm grid");
     if (nm <= 0)
         refuse(path, key, "must be positive");
     return nm;

@@ -41,7 +41,7 @@ struct MosPlacement {
     Coord active_bottom = 0;
     std::vector<std::string> diffusion_nets;
     std::string gate_net;
-    // Leave the poly to the caller, which joins gates of facing rows into one shape
+    // Leave the poly to the caller, which joins the gates of an NMOS and a PMOS row into one shape
     bool draw_gates = true;
 };
 

@@ -214,6 +214,24 @@ Coord from_um(double value_um)
     return rounded;
 }
 
+Coord from_um_on_grid(double value_um, Coord grid_nm)
+{
+    Coord nm = 0;
+    try {
+        nm = from_um(value_um);
+    } catch (const std::invalid_argument&) {
+        throw std::invalid_argument("not a whole number of nm");
+    }
+    if (nm % grid_nm != 0)
+        throw std::invalid_argument("off the " + std::to_string(grid_nm) + " nm grid");
+    return nm;
+}
+
+Coord round_up(Coord value, Coord step)
+{
+    return (value + step - 1) / step * step;
+}
+
 std::string um_text(Coord value_nm)
 {
     char buffer[64];

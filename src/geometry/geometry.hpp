@@ -113,6 +113,11 @@ private:
 constexpr Coord nm_per_um = 1000;
 
 Coord from_um(double value_um);
+
+// Convert a length that must lie on the grid; throws std::invalid_argument saying which way it fails.
+Coord from_um_on_grid(double value_um, Coord grid_nm);
+
+Coord round_up(Coord value, Coord step);
 std::string um_text(Coord value_nm);
 
 }  // namespace ilkeep::geometry

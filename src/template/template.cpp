@@ -30,6 +30,15 @@ public:
         return *table;
     }
 
+    Coord on_grid(double value, const std::string& full_key)
+    {
+        try {
+            return geometry::from_um_on_grid(value, rules::grid_nm);
+        } catch (const std::invalid_argument& error) {
+            fail(full_key, error.what());
+        }
+    }
+
     Coord length(const toml::table& table, const std::string& group, const std::string& key)
     {
         seen_.insert(group + "." + key);
@@ -39,15 +48,7 @@ public:
             value = *number;
         else
             fail(group + "." + key, node ? "not a number" : "missing");
-        Coord nm = 0;
-        try {
-            nm = geometry::from_um(value);
-        } catch (const std::invalid_argument&) {
-            fail(group + "." + key, "not a whole number of nm");
-        }
-        if (nm % rules::grid_nm != 0)
-            fail(group + "." + key, "off the " + std::to_string(rules::grid_nm) + " nm grid");
-        return nm;
+        return on_grid(value, group + "." + key);
     }
 
     std::vector<Coord> lengths(const toml::table& table, const std::string& group, const std::string& key)
@@ -61,15 +62,7 @@ public:
             auto number = element.value<double>();
             if (!number)
                 fail(group + "." + key, "not a list of numbers");
-            Coord nm = 0;
-            try {
-                nm = geometry::from_um(*number);
-            } catch (const std::invalid_argument&) {
-                fail(group + "." + key, "not a whole number of nm");
-            }
-            if (nm % rules::grid_nm != 0)
-                fail(group + "." + key, "off the grid");
-            result.push_back(nm);
+            result.push_back(on_grid(*number, group + "." + key));
         }
         return result;
     }

@@ -71,6 +71,20 @@ TEST(Units, FromUmRefusesFractionOfNanometre)
     EXPECT_THROW(from_um(1.0005), std::invalid_argument);
 }
 
+TEST(Units, FromUmOnGridTakesGridMultiplesAndRefusesOneNanometrePast)
+{
+    EXPECT_EQ(from_um_on_grid(0.645, 5), 645);
+    EXPECT_THROW(from_um_on_grid(0.646, 5), std::invalid_argument);
+    EXPECT_THROW(from_um_on_grid(0.6455, 5), std::invalid_argument);
+}
+
+TEST(Units, RoundUpStopsAtExactMultiples)
+{
+    EXPECT_EQ(round_up(960, 480), 960);
+    EXPECT_EQ(round_up(961, 480), 1440);
+    EXPECT_EQ(round_up(959, 480), 960);
+}
+
 TEST(Units, UmTextDropsTrailingZeros)
 {
     EXPECT_EQ(um_text(1440), "1.44");

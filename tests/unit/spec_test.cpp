@@ -11,6 +11,7 @@ namespace ilkeep {
 namespace {
 
 using ilkeep::testing::names_all;
+using ilkeep::testing::Refusal;
 using ilkeep::testing::runtime_error_of;
 using ilkeep::testing::source_path;
 
@@ -55,11 +56,6 @@ TEST(Spec, TapBuildsSupplyPortsOnly)
 }
 
 // Refused specs
-
-struct Refusal {
-    std::string file;
-    std::vector<std::string> words;
-};
 
 class SpecRefusal : public ::testing::TestWithParam<Refusal> {};
 

@@ -30,6 +30,12 @@ inline std::string runtime_error_of(const std::function<void()>& action)
     return {};
 }
 
+// A file that must be refused, and the words its message must hold beside the path
+struct Refusal {
+    std::string file;
+    std::vector<std::string> words;
+};
+
 inline ::testing::AssertionResult names_all(const std::string& message, const std::vector<std::string>& words)
 {
     for (const auto& word : words)

@@ -11,6 +11,7 @@ namespace ilkeep {
 namespace {
 
 using ilkeep::testing::names_all;
+using ilkeep::testing::Refusal;
 using ilkeep::testing::runtime_error_of;
 using ilkeep::testing::source_path;
 
@@ -42,11 +43,6 @@ TEST(Template, RealTemplateReads)
 }
 
 // Refused templates
-
-struct Refusal {
-    std::string file;
-    std::vector<std::string> words;
-};
 
 class TemplateRefusal : public ::testing::TestWithParam<Refusal> {};
 
