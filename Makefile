@@ -27,8 +27,10 @@ generator:
 draw: generator
 	$(TIMED) draw $(ILKEEP) --template $(TEMPLATE) --out $(BUILD) $(SPECS)
 
+# List the drawn cells at recipe time, because cells without a layout get no GDS from draw
 extract: draw
-	$(TIMED) extract signoff extract $(SIGNOFF_CONFIG) $(CELLS)
+	drawn=$$(for cell in $(CELLS); do if [ -f $(BUILD)/gds/$$cell.gds ]; then echo $$cell; fi; done); \
+	$(TIMED) extract signoff extract $(SIGNOFF_CONFIG) $$drawn
 
 # Configure a fresh generator folder, because a copied one rebuilds the sources it was made from.
 cells:

@@ -18,7 +18,7 @@ Findings
      - With every PMOS body on VDD, each PMOS diffusion on VVDD leaks into the always-on well in sleep, about 200 pA per um of width at slow_hot. One flop then draws about 1.83 nA from VDD, 0.57 of the kit flop while powered.
      - high
      - The row's NWell strip is tied to VVDD. Only the latch PMOS and the header PMOS sit in VDD islands, each with its own ntap and 1.8 um (NW.b1) of PWell to the strip. The estimate falls to 0.19 nA at slow_hot.
-     - leakage_a_cell and leakage_b_cell at slow_hot, not built yet
+     - leakage_a_cell and leakage_b_cell, met on the schematic (retention flop sizing study, bench results): 81 pA from VDD at slow_hot, 0.028 of the kit flop, and 24 pA (0.053) at tt. The rows on the extracted netlist wait for the flop layouts
    * - DR2
      - R2 keeps the clear path shut while PL is 1, so CLR = 1, PL = 1 and D = 1 write Q = 1, whereas a Liberty clear of CLR & RETN predicts Q = 0. The logic walk fails at both corners.
      - high
@@ -38,7 +38,7 @@ Findings
      - With only the header off, VVDD stays at 0.8 to 1.0 V under one flop, and even 200 ns at 0 V leaves a latch on VVDD enough charge to recover. The retention bench would pass a latch wired to VVDD.
      - high
      - After the header turns off, a bench switch pulls VVDD to VSS for a sleep of 50 us, and the bench reports the highest VVDD during that sleep.
-     - retention_a_vvdd_off, retention_b_vvdd_off and the fault latch_on_vvdd_circuit, not built yet
+     - retention_a_vvdd_off and retention_b_vvdd_off, met on the schematic (VVDD at most 0.3 uV in sleep). The fault latch_on_vvdd_circuit is caught by retention_a_errors, but only at slow_hot: at tt the latch nodes keep enough charge through the 50 us sleep to come back in their state
    * - DR6
      - A fault patch in the circuit description changes schematic and layout alike, so LVS stays clean. A patch of the wiring alone breaks LVS and leaves the bench without a matched netlist, which crashes the run instead of catching the fault.
      - high
@@ -48,7 +48,7 @@ Findings
      - With T2 bypassed the chain still shifts correctly, because a race through a second flop needs more than twice the capture width. None appeared at slow_hot with up to 200 ps of skew.
      - high
      - The chain bench measures, at each flop's own pin, the time from PL falling to its SI changing. Without T2 this margin turns negative by about one pulse width.
-     - chain_a_hold, chain_b_hold and the fault bypass_t2, not built yet
+     - chain_a_hold and chain_b_hold, met on the schematic (109 ps at tt, 173 ps at slow_hot). The margin does not turn negative by a pulse width here, because the latch resolves after PL falls. With T2 held on, variant B falls to -16 ps at slow_hot and the fault bypass_t2_b is caught, while variant A keeps 9 ps and bypass_t2_a is listed as a miss in the pending list
    * - DR8
      - Characterisation with 4 x 4 constraint grids and 10 to 12 bisection steps takes about 130 CPU-minutes, or about 107 minutes of CI on 2 cores. Fault builds through ``make`` would characterise again, and a copied CMake build folder rebuilds the original source.
      - high
@@ -63,7 +63,7 @@ Findings
      - In this kit a longer NMOS leaks more, from 2.9 pA at L = 0.13 um to 32 pA at 0.5 um for a 0.15 um wide device at tt. A long latch PMOS kept the pass devices from writing the latch at slow_hot.
      - medium
      - The sizing study sweeps length for each device type and shows the write at slow_hot with the chosen latch.
-     - pulse_margin and the leakage rows at slow_hot, not built yet
+     - the length sweep and the sizing alternatives of the retention flop sizing study, which also give the least capture width at slow_hot with the chosen latch. pulse_margin is not built yet
    * - DR11
      - The sign-off simulates neither RETN recovery and removal to PL nor a min_pulse_width given as an attribute. A fixed bisection whose ends do not straddle returns an end point without any error.
      - medium

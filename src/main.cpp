@@ -56,22 +56,27 @@ int main(int argc, char** argv)
         for (const auto& spec_path : spec_paths) {
             ilkeep::CellSpec spec = ilkeep::read_spec(spec_path);
             ilkeep::Circuit circuit = ilkeep::build_circuit(spec);
-            auto cell = ilkeep::cells::build_cell(circuit, spec, row);
 
-            std::ostringstream gds(std::ios::binary);
-            ilkeep::writers::write_gds(gds, circuit.cell, {cell.get()});
-            std::ostringstream lef;
-            ilkeep::writers::write_lef(lef, *cell, circuit, row);
+            // Draw and abstract only the families that have a layout builder
+            bool layout = ilkeep::cells::has_layout(circuit.family);
+            if (layout) {
+                auto cell = ilkeep::cells::build_cell(circuit, spec, row);
+                std::ostringstream gds(std::ios::binary);
+                ilkeep::writers::write_gds(gds, circuit.cell, {cell.get()});
+                std::ostringstream lef;
+                ilkeep::writers::write_lef(lef, *cell, circuit, row);
+                outputs.push_back({out_folder / "gds" / (circuit.cell + ".gds"), gds.str()});
+                outputs.push_back({out_folder / "lef" / (circuit.cell + ".lef"), lef.str()});
+            }
+
             std::ostringstream cdl;
             ilkeep::writers::write_cdl(cdl, circuit);
             std::ostringstream verilog;
             ilkeep::writers::write_verilog(verilog, circuit);
-
-            outputs.push_back({out_folder / "gds" / (circuit.cell + ".gds"), gds.str()});
-            outputs.push_back({out_folder / "lef" / (circuit.cell + ".lef"), lef.str()});
             outputs.push_back({out_folder / "cdl" / (circuit.cell + ".cdl"), cdl.str()});
             outputs.push_back({out_folder / "verilog" / (circuit.cell + ".v"), verilog.str()});
-            std::cout << "ilkeep: built " << circuit.cell << " from " << spec_path << "\n";
+            std::cout << "ilkeep: built " << circuit.cell << " from " << spec_path
+                      << (layout ? "" : " (schematic and model; no layout yet)") << "\n";
         }
     } catch (const std::exception& error) {
         std::cerr << "ilkeep: error: " << error.what() << "\n";

@@ -4,7 +4,7 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 venv=${ILKEEP_VENV:-$root/.venv}
-apt_packages=(cmake g++ make libtomlplusplus-dev libgtest-dev rsync)
+apt_packages=(cmake g++ make libtomlplusplus-dev libgtest-dev rsync iverilog)
 python_packages=(pytest==9.2.0 gdstk==1.0.2 klayout==0.30.12)
 
 # Install system packages that are missing

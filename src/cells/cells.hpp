@@ -2,6 +2,7 @@
 #pragma once
 
 #include <memory>
+#include <string>
 #include <vector>
 
 #include "circuits/circuit.hpp"
@@ -9,6 +10,9 @@
 #include "template/template.hpp"
 
 namespace ilkeep::cells {
+
+// Tell whether a family has a layout builder yet
+bool has_layout(const std::string& family);
 
 // Draw a cell's layout from its circuit; throws std::runtime_error naming the spec and rule.
 std::unique_ptr<geometry::Cell> build_cell(const Circuit& circuit, const CellSpec& spec, const RowTemplate& row);

@@ -1,4 +1,6 @@
 // Cell frame
+#include <functional>
+#include <map>
 #include <stdexcept>
 
 #include "cells/cells.hpp"
@@ -52,13 +54,32 @@ void draw_frame(geometry::Cell& cell, const RowTemplate& row, Coord width, bool 
     add_pin(cell, layers::metal2(), {0, row.vdd_line_y - half_line, width, row.vdd_line_y + half_line}, "VDD");
 }
 
+namespace {
+
+using Builder = std::function<std::unique_ptr<geometry::Cell>(const Circuit&, const CellSpec&, const RowTemplate&)>;
+
+const std::map<std::string, Builder>& builders()
+{
+    static const std::map<std::string, Builder> table = {
+        {"inverter", build_inverter},
+        {"tap", [](const Circuit& circuit, const CellSpec&, const RowTemplate& row) { return build_tap(circuit, row); }},
+    };
+    return table;
+}
+
+}  // namespace
+
+bool has_layout(const std::string& family)
+{
+    return builders().count(family) > 0;
+}
+
 std::unique_ptr<geometry::Cell> build_cell(const Circuit& circuit, const CellSpec& spec, const RowTemplate& row)
 {
-    if (circuit.family == "inverter")
-        return build_inverter(circuit, spec, row);
-    if (circuit.family == "tap")
-        return build_tap(circuit, row);
-    throw std::runtime_error(spec.path + ": family: no cell builder for '" + circuit.family + "'");
+    auto builder = builders().find(circuit.family);
+    if (builder == builders().end())
+        throw std::runtime_error(spec.path + ": family: family " + circuit.family + " has no layout builder yet");
+    return builder->second(circuit, spec, row);
 }
 
 }  // namespace ilkeep::cells

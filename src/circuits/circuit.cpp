@@ -25,11 +25,18 @@ struct FamilyDevice {
     std::string body;
 };
 
-struct Family {
+struct FamilyCircuit {
     std::vector<Port> ports;
     std::vector<FamilyDevice> devices;
     std::vector<std::pair<std::string, std::string>> functions;
+};
+
+struct Family {
     std::set<std::string> options;
+    // Options that every spec of the family gives, as 0 or 1
+    std::set<std::string> switches;
+    std::set<std::string> variants;
+    std::function<FamilyCircuit(const CellSpec&)> circuit;
 };
 
 const std::vector<Port> supply_ports = {
@@ -38,32 +45,121 @@ const std::vector<Port> supply_ports = {
     {"VSS", Direction::Supply, "GROUND"},
 };
 
-Family inverter_family()
+FamilyCircuit inverter_circuit(const CellSpec&)
 {
-    Family family;
-    family.ports = {{"A", Direction::Input, "SIGNAL"}, {"Y", Direction::Output, "SIGNAL"}};
-    family.ports.insert(family.ports.end(), supply_ports.begin(), supply_ports.end());
-    family.devices = {
+    FamilyCircuit circuit;
+    circuit.ports = {{"A", Direction::Input, "SIGNAL"}, {"Y", Direction::Output, "SIGNAL"}};
+    circuit.ports.insert(circuit.ports.end(), supply_ports.begin(), supply_ports.end());
+    circuit.devices = {
         {"MN", nmos_model, "Y", "A", "VSS", "VSS"},
         {"MP", pmos_model, "Y", "A", "VVDD", "VVDD"},
     };
-    family.functions = {{"Y", "~A"}};
-    family.options = {"drive"};
-    return family;
+    circuit.functions = {{"Y", "~A"}};
+    return circuit;
 }
 
-Family tap_family()
+FamilyCircuit tap_circuit(const CellSpec&)
 {
-    Family family;
-    family.ports = supply_ports;
-    return family;
+    FamilyCircuit circuit;
+    circuit.ports = supply_ports;
+    return circuit;
 }
 
-const std::map<std::string, std::function<Family()>>& families()
+// Parts of the flop that its options and variant select
+enum class FlopPart { Always, Scan, NoScan, Clear, ClearA, ClearB, ScanOrClear };
+
+bool flop_has(FlopPart part, const CellSpec& spec)
 {
-    static const std::map<std::string, std::function<Family()>> table = {
-        {"inverter", inverter_family},
-        {"tap", tap_family},
+    bool scan = spec.options.at("scan") == 1;
+    bool clear = spec.options.at("clear") == 1;
+    switch (part) {
+    case FlopPart::Always: return true;
+    case FlopPart::Scan: return scan;
+    case FlopPart::NoScan: return !scan;
+    case FlopPart::Clear: return clear;
+    case FlopPart::ClearA: return clear && spec.variant == "A";
+    case FlopPart::ClearB: return clear && spec.variant == "B";
+    case FlopPart::ScanOrClear: return scan || clear;
+    }
+    return false;
+}
+
+FamilyCircuit retention_flop_circuit(const CellSpec& spec)
+{
+    using Part = FlopPart;
+    const std::vector<std::pair<Port, Part>> ports = {
+        {{"D", Direction::Input, "SIGNAL"}, Part::Always},
+        {{"SI", Direction::Input, "SIGNAL"}, Part::Scan},
+        {{"SE", Direction::Input, "SIGNAL"}, Part::Scan},
+        {{"PL", Direction::Input, "SIGNAL"}, Part::Always},
+        {{"CLR", Direction::Input, "SIGNAL"}, Part::Clear},
+        {{"RETN", Direction::Input, "SIGNAL"}, Part::Always},
+        {{"Q", Direction::Output, "SIGNAL"}, Part::Always},
+        {{"SQ", Direction::Output, "SIGNAL"}, Part::Scan},
+    };
+    const std::string n = nmos_model;
+    const std::string p = pmos_model;
+    const std::vector<std::pair<FamilyDevice, Part>> devices = {
+        // Input zone
+        {{"MSEN", n, "SEB", "SE", "VSS", "VSS"}, Part::Scan},
+        {{"MSEP", p, "SEB", "SE", "VVDD", "VVDD"}, Part::Scan},
+        {{"MDP1", p, "D1", "D", "VVDD", "VVDD"}, Part::Scan},
+        {{"MDP1", p, "DN", "D", "VVDD", "VVDD"}, Part::NoScan},
+        {{"MDP2", p, "DN", "SE", "D1", "VVDD"}, Part::Scan},
+        {{"MDN2", n, "DN", "SEB", "D2", "VSS"}, Part::Scan},
+        {{"MDN1", n, "D2", "D", "VSS", "VSS"}, Part::Scan},
+        {{"MDN1", n, "DN", "D", "VSS", "VSS"}, Part::NoScan},
+        {{"MSIP1", p, "SI1", "SI", "VVDD", "VVDD"}, Part::Scan},
+        {{"MSIP2", p, "DN", "SEB", "SI1", "VVDD"}, Part::Scan},
+        {{"MSIN2", n, "DN", "SE", "SI2", "VSS"}, Part::Scan},
+        {{"MSIN1", n, "SI2", "SI", "VSS", "VSS"}, Part::Scan},
+        {{"MDPN", n, "DP", "DN", "VSS", "VSS"}, Part::Always},
+        {{"MDPP", p, "DP", "DN", "VVDD", "VVDD"}, Part::Always},
+
+        // Latch zone
+        {{"MPASS1", n, "N1", "PL", "DN", "VSS"}, Part::Always},
+        {{"MP1", n, "SB", "RETN", "N1", "VSS"}, Part::Always},
+        {{"MPASS2", n, "N2", "PL", "DP", "VSS"}, Part::Always},
+        {{"MP2", n, "S", "RETN", "N2", "VSS"}, Part::Always},
+        {{"MLN1", n, "S", "SB", "VSS", "VSS"}, Part::Always},
+        {{"MLP1", p, "S", "SB", "VDD", "VDD"}, Part::Always},
+        {{"MLN2", n, "SB", "S", "VSS", "VSS"}, Part::Always},
+        {{"MLP2", p, "SB", "S", "VDD", "VDD"}, Part::Always},
+        {{"MP3", n, "S", "RETN", "N3", "VSS"}, Part::ClearA},
+        {{"MR1", n, "N3", "CLR", "N4", "VSS"}, Part::ClearA},
+        {{"MR1", n, "N2", "CLR", "N4", "VSS"}, Part::ClearB},
+        {{"MR2", n, "N4", "PLB", "VSS", "VSS"}, Part::Clear},
+
+        // Output zone
+        {{"MPLBN", n, "PLB", "PL", "VSS", "VSS"}, Part::ScanOrClear},
+        {{"MPLBP", p, "PLB", "PL", "VVDD", "VVDD"}, Part::ScanOrClear},
+        {{"MQN", n, "Q", "SB", "VSS", "VSS"}, Part::Always},
+        {{"MQP", p, "Q", "SB", "VVDD", "VVDD"}, Part::Always},
+        {{"MFN", n, "F", "S", "VSS", "VSS"}, Part::Scan},
+        {{"MFP", p, "F", "S", "VVDD", "VVDD"}, Part::Scan},
+        {{"MT2N", n, "X", "PLB", "F", "VSS"}, Part::Scan},
+        {{"MT2P", p, "X", "PL", "F", "VVDD"}, Part::Scan},
+        {{"MSQN", n, "SQ", "X", "VSS", "VSS"}, Part::Scan},
+        {{"MSQP", p, "SQ", "X", "VVDD", "VVDD"}, Part::Scan},
+    };
+
+    FamilyCircuit circuit;
+    for (const auto& [port, part] : ports)
+        if (flop_has(part, spec))
+            circuit.ports.push_back(port);
+    circuit.ports.insert(circuit.ports.end(), supply_ports.begin(), supply_ports.end());
+    for (const auto& [device, part] : devices)
+        if (flop_has(part, spec))
+            circuit.devices.push_back(device);
+    return circuit;
+}
+
+const std::map<std::string, Family>& families()
+{
+    static const std::map<std::string, Family> table = {
+        {"inverter", {{"drive"}, {}, {}, inverter_circuit}},
+        {"tap", {{}, {}, {}, tap_circuit}},
+        {"retention_flop", {{"scan", "clear"}, {"scan", "clear"}, {"A", "B"}, retention_flop_circuit}},
     };
     return table;
 }
@@ -128,7 +224,7 @@ CellSpec read_spec(const std::string& path)
     // Check top-level keys
     for (const auto& [key, node] : root) {
         std::string name(key.str());
-        if (name != "cell" && name != "family" && name != "options" && name != "devices")
+        if (name != "cell" && name != "family" && name != "variant" && name != "options" && name != "devices")
             refuse(path, name, "unknown key");
     }
     auto cell = root["cell"].value<std::string>();
@@ -141,6 +237,24 @@ CellSpec read_spec(const std::string& path)
     spec.family = *family;
     if (!families().count(spec.family))
         refuse(path, "family", "unknown family '" + spec.family + "'");
+
+    // Read the variant, which only some families have
+    const std::set<std::string>& variants = families().at(spec.family).variants;
+    auto variant = root["variant"];
+    if (variants.empty() && variant)
+        refuse(path, "variant", "family " + spec.family + " has no variants");
+    if (!variants.empty()) {
+        if (!variant)
+            refuse(path, "variant", "missing");
+        auto name = variant.value<std::string>();
+        if (!name || !variants.count(*name)) {
+            std::string allowed;
+            for (const auto& known : variants)
+                allowed += (allowed.empty() ? "" : ", ") + known;
+            refuse(path, "variant", "must be one of " + allowed);
+        }
+        spec.variant = *name;
+    }
 
     // Read options
     if (auto node = root["options"]) {
@@ -188,25 +302,36 @@ CellSpec read_spec(const std::string& path)
 
 Circuit build_circuit(const CellSpec& spec)
 {
-    Family family = families().at(spec.family)();
+    const Family& family = families().at(spec.family);
 
-    // Match the spec against the family
+    // Match the options against the family
     for (const auto& [name, value] : spec.options)
         if (!family.options.count(name))
             refuse(spec.path, "options." + name, "family " + spec.family + " has no such option");
+    for (const auto& name : family.switches) {
+        auto found = spec.options.find(name);
+        if (found == spec.options.end())
+            refuse(spec.path, "options." + name, "missing");
+        if (found->second != 0 && found->second != 1)
+            refuse(spec.path, "options." + name, "must be 0 or 1");
+    }
+
+    // Match the device sizes against the circuit of these options
+    FamilyCircuit parts = family.circuit(spec);
+    std::string circuit_name = spec.family + (spec.variant.empty() ? "" : " variant " + spec.variant);
     std::set<std::string> known;
-    for (const auto& device : family.devices)
+    for (const auto& device : parts.devices)
         known.insert(device.name);
     for (const auto& [name, size] : spec.devices)
         if (!known.count(name))
-            refuse(spec.path, "devices." + name, "the " + spec.family + " circuit has no such device");
+            refuse(spec.path, "devices." + name, "the " + circuit_name + " circuit has no such device");
 
     Circuit circuit;
     circuit.cell = spec.cell;
     circuit.family = spec.family;
-    circuit.ports = family.ports;
-    circuit.functions = family.functions;
-    for (const auto& entry : family.devices) {
+    circuit.ports = parts.ports;
+    circuit.functions = parts.functions;
+    for (const auto& entry : parts.devices) {
         auto found = spec.devices.find(entry.name);
         if (found == spec.devices.end())
             refuse(spec.path, "devices." + entry.name, "missing size");

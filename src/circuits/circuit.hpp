@@ -43,6 +43,7 @@ struct CellSpec {
     std::string path;
     std::string cell;
     std::string family;
+    std::string variant;
     std::map<std::string, long long> options;
     std::map<std::string, DeviceSize> devices;
 };

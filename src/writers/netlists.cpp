@@ -1,5 +1,7 @@
 // CDL and Verilog writers
 #include <stdexcept>
+#include <string>
+#include <vector>
 
 #include "writers/writers.hpp"
 
@@ -50,7 +52,17 @@ void write_cdl(std::ostream& out, const Circuit& circuit)
     out << ".ENDS\n";
 }
 
-void write_verilog(std::ostream& out, const Circuit& circuit)
+namespace {
+
+bool has_port(const Circuit& circuit, const std::string& name)
+{
+    for (const auto& port : circuit.ports)
+        if (port.name == name)
+            return true;
+    return false;
+}
+
+void write_module_header(std::ostream& out, const Circuit& circuit)
 {
     std::vector<const Port*> supplies;
     std::vector<const Port*> signals;
@@ -75,18 +87,83 @@ void write_verilog(std::ostream& out, const Circuit& circuit)
         out << "    " << verilog_direction(signals[i]->direction) << " " << signals[i]->name << (last ? "\n" : ",\n");
     }
     out << ");\n";
+}
 
+void write_functions(std::ostream& out, const Circuit& circuit)
+{
     // Drive outputs, unknown while the switched supply is off
-    if (!circuit.functions.empty()) {
-        out << "\n`ifdef USE_POWER_PINS\n";
-        out << "    wire powered = VVDD === 1'b1 && VSS === 1'b0;\n";
-        for (const auto& [pin, expression] : circuit.functions)
-            out << "    assign " << pin << " = powered ? " << expression << " : 1'bx;\n";
-        out << "`else\n";
-        for (const auto& [pin, expression] : circuit.functions)
-            out << "    assign " << pin << " = " << expression << ";\n";
-        out << "`endif\n";
+    if (circuit.functions.empty())
+        return;
+    out << "\n`ifdef USE_POWER_PINS\n";
+    out << "    wire powered = VVDD === 1'b1 && VSS === 1'b0;\n";
+    for (const auto& [pin, expression] : circuit.functions)
+        out << "    assign " << pin << " = powered ? " << expression << " : 1'bx;\n";
+    out << "`else\n";
+    for (const auto& [pin, expression] : circuit.functions)
+        out << "    assign " << pin << " = " << expression << ";\n";
+    out << "`endif\n";
+}
+
+void write_retention_flop(std::ostream& out, const Circuit& circuit)
+{
+    bool scan = has_port(circuit, "SE");
+    bool clear = has_port(circuit, "CLR");
+
+    // Tell the switched supply from the always-on one
+    out << "\n`ifdef USE_POWER_PINS\n";
+    out << "    wire powered = VVDD === 1'b1 && VSS === 1'b0;\n";
+    out << "    wire kept = VDD === 1'b1 && VSS === 1'b0;\n";
+    out << "`else\n";
+    out << "    wire powered = 1'b1;\n";
+    out << "    wire kept = 1'b1;\n";
+    out << "`endif\n";
+    out << "    wire data = " << (scan ? "SE ? SI : D" : "D") << ";\n";
+    out << "    reg state;\n";
+    if (scan)
+        out << "    reg scan_state;\n";
+
+    // Write the retained latch, which holds whatever else changes while RETN is low
+    out << "\n    // Retained latch\n";
+    out << "    always @* begin\n";
+    out << "        if (!kept)\n";
+    out << "            state = 1'bx;\n";
+    out << "        else if (RETN !== 1'b0) begin\n";
+    out << "            if (RETN !== 1'b1 || !powered)\n";
+    out << "                state = 1'bx;\n";
+    if (clear) {
+        out << "            else if (CLR)\n";
+        out << "                state = 1'b0;\n";
     }
+    out << "            else if (PL)\n";
+    out << "                state = data;\n";
+    out << "        end\n";
+    out << "    end\n";
+
+    // Write the scan latch behind T2, which follows the state while PL is low
+    if (scan) {
+        out << "\n    // Scan latch behind T2\n";
+        out << "    always @* begin\n";
+        out << "        if (!powered)\n";
+        out << "            scan_state = 1'bx;\n";
+        out << "        else if (!PL)\n";
+        out << "            scan_state = state;\n";
+        out << "    end\n";
+    }
+
+    out << "\n    assign Q = powered ? state : 1'bx;\n";
+    if (scan)
+        out << "    assign SQ = powered ? scan_state : 1'bx;\n";
+}
+
+}  // namespace
+
+void write_verilog(std::ostream& out, const Circuit& circuit)
+{
+    write_module_header(out, circuit);
+    if (circuit.family == "retention_flop")
+        write_retention_flop(out, circuit);
+    else
+        write_functions(out, circuit);
     out << "endmodule\n";
     out << "`endcelldefine\n";
 }

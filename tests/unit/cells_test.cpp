@@ -134,13 +134,35 @@ TEST(Cells, PmosAtBandBottomIsAcceptedAndOneStepPastIsRefused)
     EXPECT_TRUE(names_all(runtime_error_of([&] { cell_of(past, row); }), {past, "devices.MP.width"}));
 }
 
-// Every spec
+// Families without a layout
+
+TEST(Cells, FlopHasNoLayoutAndIsRefused)
+{
+    EXPECT_TRUE(has_layout("inverter"));
+    EXPECT_TRUE(has_layout("tap"));
+    EXPECT_FALSE(has_layout("retention_flop"));
+    std::string path = source_path("specs/ilkeep_rsdpffa_1.toml");
+    std::string message = runtime_error_of([&] { cell_of(path, real_row()); });
+    EXPECT_TRUE(names_all(message, {path, "family", "retention_flop", "no layout"}));
+}
+
+// Every spec with a layout
+
+// Keep a spec that does not read, so that its own test reports the error instead of the listing failing.
+bool drawn(const std::string& path)
+{
+    try {
+        return has_layout(read_spec(path).family);
+    } catch (const std::exception&) {
+        return true;
+    }
+}
 
 std::vector<std::string> spec_paths()
 {
     std::vector<std::string> paths;
     for (const auto& entry : std::filesystem::directory_iterator(source_path("specs")))
-        if (entry.path().extension() == ".toml")
+        if (entry.path().extension() == ".toml" && drawn(entry.path().string()))
             paths.push_back(entry.path().string());
     std::sort(paths.begin(), paths.end());
     return paths;

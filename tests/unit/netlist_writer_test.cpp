@@ -1,9 +1,11 @@
 // CDL and Verilog writer tests
 #include <sstream>
 #include <string>
+#include <vector>
 
 #include <gtest/gtest.h>
 
+#include "support.hpp"
 #include "writers/writers.hpp"
 
 namespace ilkeep::writers {
@@ -23,6 +25,20 @@ Circuit small_inverter()
         {"MP", "sg13_lv_pmos", "Y", "A", "VVDD", "VVDD", 1440, 150, 2},
     };
     circuit.functions = {{"Y", "~A"}};
+    return circuit;
+}
+
+// Variant A with one device resized, so that no test depends on the spec's widths
+Circuit flop()
+{
+    Circuit circuit = build_circuit(read_spec(ilkeep::testing::source_path("specs/ilkeep_rsdpffa_1.toml")));
+    for (auto& device : circuit.devices) {
+        if (device.name == "MP1") {
+            device.width = 1440;
+            device.length = 150;
+            device.fingers = 2;
+        }
+    }
     return circuit;
 }
 
@@ -74,6 +90,15 @@ TEST(CdlWriter, DeviceLinesGiveSizesInUm)
     EXPECT_NE(cdl.find("\nMP Y A VVDD VVDD sg13_lv_pmos w=1.44u l=0.15u ng=2\n"), std::string::npos) << cdl;
 }
 
+TEST(CdlWriter, FlopGivesPininfoAndRetentionDevice)
+{
+    std::string cdl = cdl_of(flop());
+    EXPECT_NE(cdl.find("\n.SUBCKT ilkeep_rsdpffa_1 D SI SE PL CLR RETN Q SQ VDD VVDD VSS\n"), std::string::npos) << cdl;
+    EXPECT_NE(cdl.find("\n*.PININFO D:I SI:I SE:I PL:I CLR:I RETN:I Q:O SQ:O VDD:B VVDD:B VSS:B\n"), std::string::npos)
+        << cdl;
+    EXPECT_NE(cdl.find("\nMP1 SB RETN N1 VSS sg13_lv_nmos w=1.44u l=0.15u ng=2\n"), std::string::npos) << cdl;
+}
+
 // Verilog
 
 TEST(VerilogWriter, SupplyPortsStayInsidePowerPins)
@@ -98,6 +123,52 @@ TEST(VerilogWriter, AssignsInBothBranches)
     EXPECT_NE(powered.find("    assign Y = powered ? ~A : 1'bx;\n"), std::string::npos) << verilog;
     EXPECT_NE(unpowered.find("    assign Y = ~A;\n"), std::string::npos) << verilog;
     EXPECT_EQ(unpowered.find("powered"), std::string::npos) << verilog;
+}
+
+TEST(VerilogWriter, FlopListsSignalsAfterSupplies)
+{
+    std::string verilog = verilog_of(flop());
+    std::string header = between(verilog, "module ilkeep_rsdpffa_1 (\n", ");\n");
+    EXPECT_EQ(between(header, "`ifdef USE_POWER_PINS\n", "`endif\n"), "    inout VDD,\n    inout VVDD,\n    inout VSS,\n")
+        << verilog;
+    EXPECT_NE(header.find("`endif\n    input D,\n    input SI,\n    input SE,\n    input PL,\n    input CLR,\n"
+                          "    input RETN,\n    output Q,\n    output SQ\n"),
+              std::string::npos)
+        << verilog;
+}
+
+TEST(VerilogWriter, FlopHoldsStateWhileRetnIsLow)
+{
+    std::string verilog = verilog_of(flop());
+    std::string latch = between(verilog, "    // Retained latch\n", "\n    end\n");
+    std::vector<std::string> branches = {
+        "        if (!kept)\n            state = 1'bx;\n",
+        "        else if (RETN !== 1'b0) begin\n",
+        "            if (RETN !== 1'b1 || !powered)\n                state = 1'bx;\n",
+        "            else if (CLR)\n                state = 1'b0;\n",
+        "            else if (PL)\n                state = data;\n",
+    };
+    std::size_t at = 0;
+    for (const auto& branch : branches) {
+        std::size_t found = latch.find(branch, at);
+        ASSERT_NE(found, std::string::npos) << "missing or out of order:\n" << branch << "in\n" << verilog;
+        at = found + branch.size();
+    }
+    EXPECT_EQ(latch.find("state = ", at), std::string::npos) << verilog;
+}
+
+TEST(VerilogWriter, FlopGivesBothSupplyChecks)
+{
+    std::string verilog = verilog_of(flop());
+    std::string body = between(verilog, ");\n", "endmodule\n");
+    std::string powered = between(body, "`ifdef USE_POWER_PINS\n", "`else\n");
+    std::string unpowered = between(body, "`else\n", "`endif\n");
+    EXPECT_EQ(powered, "    wire powered = VVDD === 1'b1 && VSS === 1'b0;\n    wire kept = VDD === 1'b1 && VSS === 1'b0;\n")
+        << verilog;
+    EXPECT_EQ(unpowered, "    wire powered = 1'b1;\n    wire kept = 1'b1;\n") << verilog;
+    EXPECT_NE(body.find("    assign Q = powered ? state : 1'bx;\n"), std::string::npos) << verilog;
+    EXPECT_NE(body.find("    assign SQ = powered ? scan_state : 1'bx;\n"), std::string::npos) << verilog;
+    EXPECT_EQ(body.find("specify"), std::string::npos) << verilog;
 }
 
 TEST(VerilogWriter, SupplyOnlyCellEndsPortListWithoutComma)

@@ -1,4 +1,5 @@
 // Spec reader and circuit tests
+#include <map>
 #include <string>
 #include <vector>
 
@@ -55,6 +56,20 @@ TEST(Spec, TapBuildsSupplyPortsOnly)
     EXPECT_EQ(circuit.port_names(), (std::vector<std::string>{"VDD", "VVDD", "VSS"}));
 }
 
+TEST(Spec, FlopReadsVariantAndOptions)
+{
+    CellSpec spec = read_spec(source_path("specs/ilkeep_rsdpffb_1.toml"));
+    EXPECT_EQ(spec.cell, "ilkeep_rsdpffb_1");
+    EXPECT_EQ(spec.family, "retention_flop");
+    EXPECT_EQ(spec.variant, "B");
+    EXPECT_EQ(spec.options, (std::map<std::string, long long>{{"clear", 1}, {"scan", 1}}));
+}
+
+TEST(Spec, InverterHasNoVariant)
+{
+    EXPECT_EQ(read_spec(source_path("specs/ilkeep_inv_1.toml")).variant, "");
+}
+
 // Refused specs
 
 class SpecRefusal : public ::testing::TestWithParam<Refusal> {};
@@ -76,7 +91,14 @@ INSTANTIATE_TEST_SUITE_P(
         Refusal{"width_off_grid.toml", {"devices.MN.width", "grid"}},
         Refusal{"missing_device.toml", {"devices.MP"}},
         Refusal{"unknown_family.toml", {"family", "buffer"}},
-        Refusal{"absent.toml", {}}),
+        Refusal{"absent.toml", {}},
+        Refusal{"flop_variant_missing.toml", {"variant", "missing"}},
+        Refusal{"flop_variant_c.toml", {"variant", "A, B"}},
+        Refusal{"inverter_with_variant.toml", {"variant", "inverter"}},
+        Refusal{"flop_scan_two.toml", {"options.scan", "0 or 1"}},
+        Refusal{"flop_clear_missing.toml", {"options.clear", "missing"}},
+        Refusal{"flop_drive.toml", {"options.drive", "family retention_flop has no such option"}},
+        Refusal{"flop_b_with_p3.toml", {"devices.MP3", "variant B"}}),
     [](const ::testing::TestParamInfo<Refusal>& info) { return info.param.file.substr(0, info.param.file.find('.')); });
 
 }  // namespace

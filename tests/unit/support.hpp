@@ -2,6 +2,7 @@
 #pragma once
 
 #include <functional>
+#include <ostream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -35,6 +36,12 @@ struct Refusal {
     std::string file;
     std::vector<std::string> words;
 };
+
+// Print the case file, so that ctest names the case instead of its bytes
+inline void PrintTo(const Refusal& refusal, std::ostream* out)
+{
+    *out << refusal.file;
+}
 
 inline ::testing::AssertionResult names_all(const std::string& message, const std::vector<std::string>& words)
 {

@@ -1,0 +1,492 @@
+Retention flop sizing study
+===========================
+
+The two retention flops, ilkeep_rsdpffa_1 (variant A) and ilkeep_rsdpffb_1 (variant B), are the single-control retention pulsed flops of "Area and Power-Delay Efficient State Retention Pulse-triggered Flip-flops with Scan and Reset Capabilities" (K. Shi), Section III (Fig. 2) and Section V (Fig. 5), rebuilt from the prose because the text copy has no figures. This study sizes every device for the SG13G2 1.2 V devices and proves on the schematic that both flops keep their state through the paper's sequence, shift back to back through SQ, and leak a small fraction of the kit flop. Every figure here comes from ngspice with the kit's models on the committed CDL, with no layout parasitics, and names the run that made it.
+
+Circuit
+-------
+
+Both flops have the same input and output zones. The latch is a cross-coupled pair on the always-on VDD, with its two PMOS bodies on VDD. Two NMOS pass devices gated by PL write it differentially from DN and DP, each through a retention device gated by RETN (P1 on the SB side, P2 on the S side). The reset pair R1 (CLR) and R2 (PLB) reaches S through P3 in variant A, and joins the node N2 between the pass device and P2 in variant B, which has no P3. Q is an inverter on SB. SQ follows the inverter on S through the transmission gate T2, which is off while PL is high. No VVDD diffusion touches S or SB except through a device gated by RETN, and a unit test of the generator holds every spec to that rule.
+
+The sizes below are the specs' (specs/ilkeep_rsdpffa_1.toml and specs/ilkeep_rsdpffb_1.toml), equal in both variants. Every device has one finger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Role
+     - W (um)
+     - L (um)
+   * - MSEN, MSEP
+     - SE inverter (SEB)
+     - 0.30, 0.42
+     - 0.13
+   * - MDP1, MDP2, MSIP1, MSIP2
+     - PMOS stacks of the D and SI tri-state inverters
+     - 0.72
+     - 0.13
+   * - MDN1, MDN2, MSIN1, MSIN2
+     - NMOS stacks of the D and SI tri-state inverters
+     - 0.67
+     - 0.13
+   * - MDPN, MDPP
+     - DP inverter
+     - 0.67, 0.72
+     - 0.13
+   * - MPASS1, MPASS2, MP1, MP2
+     - pass devices and retention devices P1, P2
+     - 0.56
+     - 0.13
+   * - MLN1, MLN2
+     - latch NMOS
+     - 0.20
+     - 0.13
+   * - MLP1, MLP2
+     - latch PMOS, in the VDD island
+     - 0.15
+     - 0.13
+   * - MP3 (A only), MR1, MR2
+     - P3 and the reset pair
+     - 0.50
+     - 0.13
+   * - MPLBN, MPLBP
+     - PLB inverter
+     - 0.30, 0.45
+     - 0.13
+   * - MQN, MQP
+     - Q inverter
+     - 0.50, 0.72
+     - 0.13
+   * - MFN, MFP
+     - inverter on S that feeds T2
+     - 0.20, 0.30
+     - 0.13
+   * - MT2N, MT2P
+     - T2
+     - 0.20, 0.30
+     - 0.13
+   * - MSQN, MSQP
+     - SQ inverter
+     - 0.30, 0.72
+     - 0.25
+
+Every PMOS of the strip is at most 0.72 um and every latch PMOS at most 0.32 um, so the sizes fit the bands of the repaired template.
+
+Running the study
+-----------------
+
+The study scripts read the committed CDL, so run ``make draw`` and ``make views`` after a change to a spec. Each script runs ngspice in batch mode with one thread per run, in a pool as large as the machine's cores, and prints a table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - What it prints
+   * - ``python3 study/length_sweep.py``
+     - off current of a 0.15 um device against channel length at tt and slow_hot
+   * - ``python3 study/flop_sizing.py``
+     - least capture width, least clear width, PL to Q and standby current of both flops, for the specs' sizes and for each alternative
+   * - ``signoff sim signoff/ilkeep.toml BENCH --schematic``
+     - the figures of one bench at both corners (retention_a, retention_b, chain_a, chain_b, leakage)
+
+Channel length
+--------------
+
+In this kit a longer NMOS leaks more, eleven times as much at 0.50 um as at 0.13 um, while a PMOS leaks most at 0.15 to 0.20 um and less only from 0.30 um on. The table gives the off current in pA, with the gate on the source and the full supply across the device, from ``python3 study/length_sweep.py``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device, W = 0.15 um
+     - Corner
+     - L = 0.13 um
+     - 0.15 um
+     - 0.20 um
+     - 0.30 um
+     - 0.50 um
+   * - sg13_lv_nmos
+     - tt
+     - 3.1
+     - 3.72
+     - 7.42
+     - 17.3
+     - 32.5
+   * - sg13_lv_nmos
+     - slow_hot
+     - 22.9
+     - 31.8
+     - 69
+     - 152
+     - 255
+   * - sg13_lv_pmos
+     - tt
+     - 2.04
+     - 2.82
+     - 2.8
+     - 1.7
+     - 0.84
+   * - sg13_lv_pmos
+     - slow_hot
+     - 28.1
+     - 35
+     - 38.4
+     - 31.9
+     - 23.8
+
+Every NMOS therefore stays at the minimum length. A longer latch PMOS would lower the tt leakage a little, but in the flop it raised the slow_hot standby current and slowed PL to Q (the alternative "latch PMOS L 0.20" below), so the latch PMOS stays at 0.13 um too. Only the SQ inverter is longer, at 0.25 um, to give SQ its lag (see "Scan chain").
+
+Sizing
+------
+
+The least capture width is the narrowest PL pulse, driven through a kit 4x buffer, that writes the opposite state, taken over both states. The least clear width is the narrowest CLR pulse, through the same buffer, that clears a kept 1. PL to Q is measured at 50% from PL at the flop's pin, driven by a kit 2x buffer, to Q with 10 fF, for the slower of the two edges. Standby is the current from VDD with VVDD and every input at 0 V and RETN at 0, for the worse kept state. Each search bisects 8 times between ends that are first checked to straddle the result. Run ``python3 study/flop_sizing.py``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Sizes
+     - Corner
+     - Least capture (ps)
+     - Least clear (ps)
+     - PL to Q, slower edge (ps)
+     - Standby, worse state (pA)
+   * - A
+     - spec
+     - tt
+     - 77
+     - 169
+     - 196
+     - 24.3
+   * - A
+     - spec
+     - slow_hot
+     - 135
+     - 297
+     - 334
+     - 80.9
+   * - A
+     - latch PMOS W 0.30
+     - tt
+     - 86
+     - 262
+     - 201
+     - 38.2
+   * - A
+     - latch PMOS W 0.30
+     - slow_hot
+     - 154
+     - 520
+     - 331
+     - 152.0
+   * - A
+     - latch PMOS L 0.20
+     - tt
+     - 75
+     - 145
+     - 231
+     - 25.6
+   * - A
+     - latch PMOS L 0.20
+     - slow_hot
+     - 133
+     - 251
+     - 400
+     - 91.4
+   * - A
+     - latch NMOS W 0.30
+     - tt
+     - 84
+     - 180
+     - 210
+     - 29.1
+   * - A
+     - latch NMOS W 0.30
+     - slow_hot
+     - 144
+     - 321
+     - 359
+     - 93.5
+   * - A
+     - latch NMOS L 0.20
+     - tt
+     - 79
+     - 180
+     - 202
+     - 42.1
+   * - A
+     - latch NMOS L 0.20
+     - slow_hot
+     - 137
+     - 309
+     - 342
+     - 153.7
+   * - A
+     - input NMOS W 0.50
+     - tt
+     - 89
+     - 169
+     - 209
+     - 24.3
+   * - A
+     - input NMOS W 0.50
+     - slow_hot
+     - 151
+     - 297
+     - 357
+     - 80.8
+   * - A
+     - pass and P1, P2 W 0.40
+     - tt
+     - 96
+     - 157
+     - 213
+     - 23.5
+   * - A
+     - pass and P1, P2 W 0.40
+     - slow_hot
+     - 165
+     - 274
+     - 364
+     - 75.3
+   * - A
+     - reset W 0.30
+     - tt
+     - 75
+     - 1292
+     - 190
+     - 24.3
+   * - A
+     - reset W 0.30
+     - slow_hot
+     - 131
+     - 1502
+     - 321
+     - 76.3
+   * - B
+     - spec
+     - tt
+     - 70
+     - 134
+     - 183
+     - 24.3
+   * - B
+     - spec
+     - slow_hot
+     - 124
+     - 227
+     - 308
+     - 76.6
+   * - B
+     - latch PMOS W 0.30
+     - tt
+     - 79
+     - 204
+     - 187
+     - 38.2
+   * - B
+     - latch PMOS W 0.30
+     - slow_hot
+     - 142
+     - 391
+     - 305
+     - 147.7
+   * - B
+     - latch PMOS L 0.20
+     - tt
+     - 70
+     - 122
+     - 219
+     - 25.6
+   * - B
+     - latch PMOS L 0.20
+     - slow_hot
+     - 124
+     - 216
+     - 375
+     - 87.1
+   * - B
+     - latch NMOS W 0.30
+     - tt
+     - 77
+     - 145
+     - 196
+     - 29.1
+   * - B
+     - latch NMOS W 0.30
+     - slow_hot
+     - 135
+     - 251
+     - 332
+     - 89.2
+   * - B
+     - latch NMOS L 0.20
+     - tt
+     - 75
+     - 134
+     - 188
+     - 42.1
+   * - B
+     - latch NMOS L 0.20
+     - slow_hot
+     - 128
+     - 239
+     - 316
+     - 149.3
+   * - B
+     - input NMOS W 0.50
+     - tt
+     - 82
+     - 134
+     - 194
+     - 24.3
+   * - B
+     - input NMOS W 0.50
+     - slow_hot
+     - 140
+     - 227
+     - 328
+     - 76.5
+   * - B
+     - pass and P1, P2 W 0.40
+     - tt
+     - 86
+     - 145
+     - 195
+     - 23.5
+   * - B
+     - pass and P1, P2 W 0.40
+     - slow_hot
+     - 149
+     - 251
+     - 328
+     - 70.3
+   * - B
+     - reset W 0.30
+     - tt
+     - 70
+     - 309
+     - 181
+     - 24.3
+   * - B
+     - reset W 0.30
+     - slow_hot
+     - 124
+     - 520
+     - 306
+     - 74.1
+
+The specs' sizes follow from these runs.
+
+- The latch NMOS is 0.20 um. At 0.30 um it raises the capture width by 7 to 9% and the standby current by 16 to 20%.
+- The latch PMOS is the minimum, 0.15 by 0.13 um. A 0.30 um PMOS, which the island would hold, fights the write and the clear: the clear width grows by 55 to 75% and the standby current by 57 to 88%.
+- The input NMOS stacks are 0.67 um, the most that the NMOS band holds. The node that a write pulls low discharges through the pass device, P1 or P2, and this stack, so a narrower stack slows both the capture and PL to Q.
+- The pass devices and P1, P2 are 0.56 um, the widest NMOS that fits above the island. At 0.40 um the capture width grows by 22 to 25%.
+- The reset pair and P3 are 0.50 um. At 0.30 um the three-device path of variant A needs 1.3 ns at tt and 1.5 ns at slow_hot to overcome the latch PMOS, longer than the 1 ns clear of the retention sequence. Variant B clears within 0.6 ns even at 0.30 um, and keeps 0.50 um like variant A.
+- The pass devices write the chosen latch at slow_hot with a least capture width of 135 ps (A) and 124 ps (B).
+
+Bench results
+-------------
+
+The sign-off runs the project's benches at tt and slow_hot, on the schematic until the flops have a layout. Until ilkeep_pgen_1 and ilkeep_hdrsw_4 exist, an ideal pulse and a kit PMOS header (4.2 um, 14 fingers) stand in for them, and kit buffers (sg13g2_buf_4 on the inputs, sg13g2_buf_2 for PL in the chain) drive the flops. The figures below are from ``signoff run signoff/ilkeep.toml`` on this commit, items ROW/schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - A, tt
+     - A, slow_hot
+     - B, tt
+     - B, slow_hot
+   * - retention errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - retention disturb (% of VDD)
+     - 25
+     - 9.97
+     - 8.72
+     - 6.58
+     - 6.49
+   * - highest VVDD in sleep (mV)
+     - 50
+     - 9.3e-6
+     - 2.0e-5
+     - 9.1e-6
+     - 2.0e-5
+   * - chain errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - chain hold margin (ps)
+     - at least 0
+     - 109
+     - 174
+     - 108
+     - 173
+   * - SQ lag over pulse width, least and greatest
+     - 0.5 to 1.5
+     - 0.65 to 1.17
+     - 0.65 to 1.15
+     - 0.73 to 1.18
+     - 0.72 to 1.16
+   * - standby current from VDD over the kit flop's, worst state
+     - 0.1
+     - 0.053
+     - 0.028
+     - 0.053
+     - 0.028
+
+The standby currents behind the last row are, for a kept 1 and a kept 0, 15.6 and 24.3 pA (A) and 14.7 and 24.3 pA (B) at tt, and 80.9 and 72.5 pA (A) and 76.6 and 72.5 pA (B) at slow_hot. The kit's sg13g2_sdfrbpq_1, powered with CLK low and D at the kept state, draws 489 and 462 pA at tt and 2890 and 2611 pA at slow_hot. The sequence, the chain and the leakage set-up are described below. A test of the project (tests/python/test_bench_crosscheck.py) compares the leakage of variant A keeping 1 at tt with a sum of the currents that its two latch PMOS draw from VDD, each simulated alone at the node voltages of the same run, and they agree within 0.1%.
+
+Retention sequence
+~~~~~~~~~~~~~~~~~~
+
+The retention bench runs the sequence of Section IV of the paper once on a flop that keeps 1 and once on a flop that keeps 0. Three functional cycles capture D, with SI toggling against it. RETN falls, CLR is pulsed while the header is still on, and the header turns off. A bench switch then pulls VVDD to VSS for the 50 us sleep. The switch opens, the header turns on, CLR is pulsed again, RETN rises, SE rises, three shift cycles load SI, and a final CLR clears the flop. Every input comes through a kit 4x buffer on VDD, every output has 10 fF, and D toggles every cycle.
+
+The bench script judges Q against a reference model of the flop 100 ps before every input edge that follows 0.5 ns of steady inputs, and at the end, wherever VVDD has been within 10% of the supply for 0.5 ns. A sample counts as an error when Q lies more than 10% of the supply from the expected rail. The disturbance is the largest excursion of S or SB toward the other rail from RETN rising to the next input edge. The highest VVDD in sleep is taken from 1 us after the switch closes to 1 ns before it opens.
+
+The disturbance is larger in variant A. At wake its clear discharges N3, between P3 and R1, and N3 shares charge with S when RETN rises. In variant B the clear discharges N2 behind P2 instead.
+
+Scan chain
+~~~~~~~~~~
+
+The chain bench shifts a toggling pattern through four flops joined from SQ to SI, after a clear. Each flop gets PL from a kit 2x buffer of its own, and each further flop's buffer carries 10 fF more of wire, so that PL reaches every flop later than the flop that feeds its SI. The ideal pulse is 135 ps wide at tt and 280 ps at slow_hot, which gives 2.5 times the least capture width at the pins, the widest that the pulse rule allows and the worst case for hold. The retention bench uses 120 and 220 ps, about twice the least capture width.
+
+The hold margin is the time from PL falling at a flop's own pin to its SI changing, taken over every later flop and shift. The SQ lag is the delay from Q to SQ over the pulse width at the same flop. Q changes late in the pulse, about 200 ps after PL rises at tt, because the latch resolves after the pass devices have pulled one side low. The SQ inverter is therefore 0.25 um long, which delays SQ enough to keep the lag between 0.5 and 1.5 pulse widths and adds hold margin. Its NMOS is the weaker side, because Q falls later than it rises.
+
+T2 supplies the hold margin only in part. With T2 held on (the sign-off's faults bypass_t2_a and bypass_t2_b), SQ follows S during the pulse, but S resolves late, so the margin at the widest pulse falls to 23 ps at tt and 9 ps at slow_hot in variant A, and to 8 ps and -16 ps in variant B. The sign-off therefore catches this fault in variant B only, and the miss in variant A stands in the pending list. With T2 the margin is 108 ps or more at every corner.
+
+Faults
+~~~~~~
+
+The sign-off plants each fault in a copy of the project, rebuilds the views with ``make cells views`` and runs the row that must fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Row that must fail
+     - Result
+   * - P3 deleted in variant A (delete_p3)
+     - retention_a_errors
+     - caught, 7 errors at tt and slow_hot
+   * - latch supply on VVDD in the circuit (latch_on_vvdd_circuit)
+     - retention_a_errors
+     - caught at slow_hot, 6 errors. At tt the latch nodes keep their state on charge through the 50 us sleep and no error is seen
+   * - T2 held on (bypass_t2_a, bypass_t2_b)
+     - chain_a_hold, chain_b_hold
+     - caught in variant B (-16 ps at slow_hot), missed in variant A (9 ps)
+
+The latch supply fault in the layout wiring comes with the layout of variant A.
+
+Open points
+-----------
+
+- PL to Q is 196 ps (A) and 183 ps (B) at tt, against about 205 ps CLK to Q for sg13g2_sdfrbpq_1 at 10 fF in the kit's Liberty. The compare rows ask for 0.8 of the kit flop, so they are likely to miss. A faster latch needs a stronger pull-up of the rising side, which a one-finger island PMOS does not give.
+- The least capture width is measured with sharp PL edges. In a probe, a variant A flop whose buffer carried 45 fF more than its neighbour's missed a capture at tt at the widest pulse, so the pulse bench must measure capture with the real edges of a buffer branch.
+- The header's share of the standby current, and the leakage rows per bit, come with ilkeep_hdrsw_4.

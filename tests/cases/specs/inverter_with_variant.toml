@@ -1,0 +1,18 @@
+# Inverter, drive 1, with a variant
+
+cell = "ilkeep_inv_1"
+family = "inverter"
+variant = "A"
+
+[options]
+drive = 1
+
+[devices.MN]
+width = 0.64
+length = 0.13
+fingers = 1
+
+[devices.MP]
+width = 0.96
+length = 0.13
+fingers = 1

@@ -13,6 +13,8 @@ This release draws the cells below, with the sizes of the LEF that `make` writes
 | ilkeep_inv_1 | Y = !A | 1.44 x 2.94 |
 | ilkeep_tap | ties the NWell strip to VVDD and the substrate to VSS | 0.96 x 2.94 |
 
+The two retention flops, `ilkeep_rsdpffa_1` (variant A) and `ilkeep_rsdpffb_1` (variant B, whose reset path has no retention device P3), have a schematic and a Verilog model but no layout yet, so `make` writes their CDL and Verilog and no GDS or LEF. Their specs give the `variant` and the options `scan` and `clear`, each 0 or 1. `doc/flop_study.rst` gives their circuit, their sizes and the runs behind them.
+
 Every cell has the supply pins below.
 
 | Pin | Layer | Meaning |
@@ -31,6 +33,7 @@ You need the tools below. `make` installs the system and Python packages that ar
 |---|---|
 | cmake, g++, toml++, GoogleTest | the generator and its unit tests |
 | Python 3.11 with pytest, gdstk, klayout | tests that read the views back, and the rule extractor |
+| Icarus Verilog | the test of the flop models |
 | signoff | the sign-off of the library (DRC, LVS, extraction, LEF, models, benches) |
 | KLayout, Magic, Netgen, ngspice | run by the sign-off |
 | IHP SG13G2 under `$PDK_ROOT` | rules, layers and device models |
@@ -47,6 +50,18 @@ make check    # run the unit tests, the Python tests and the sign-off
 ## Sign-off
 
 The library is signed off by the command `signoff`, configured in `signoff/ilkeep.toml`. The specification's limits are in `signoff/ilkeep.limits.toml`, which is locked and never edited here. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items of `signoff/pending`, where each open item stands with its reason.
+
+## Benches
+
+The benches of the specification are ngspice decks in `benches/`, each with a Python script that reads the waveforms the deck writes and prints the figures that the specification's rows name. The sign-off runs them at tt and slow_hot, on the extracted netlist of a cell that has a layout and on its schematic until then.
+
+| Bench | Deck | Figures |
+|---|---|---|
+| retention_a, retention_b | `benches/retention_a.sp`, `benches/retention_b.sp` | errors, disturb_pct, vvdd_sleep_mv |
+| chain_a, chain_b | `benches/chain_a.sp`, `benches/chain_b.sp` | errors, hold_margin_ps, sq_lag_ratio |
+| leakage | `benches/leakage.sp` | a_cell_ratio, b_cell_ratio, and each copy's current in pA |
+
+To run one bench while you design, use `signoff sim signoff/ilkeep.toml retention_a`. The sizing study's scripts are in `study/` and are described in `doc/flop_study.rst`.
 
 ## Rules and template
 
