@@ -457,7 +457,7 @@ Scan chain
 
 The chain bench shifts a toggling pattern through four flops joined from SQ to SI, after a clear. Each flop gets PL from a kit 2x buffer of its own, and each further flop's buffer carries 10 fF more of wire, so that PL reaches every flop later than the flop that feeds its SI. The ideal pulse is 135 ps wide at tt and 280 ps at slow_hot, which gives 2.5 times the least capture width at the pins, the widest that the pulse rule allows and the worst case for hold. The retention bench uses 120 and 220 ps, about twice the least capture width.
 
-The hold margin is the time from PL falling at a flop's own pin to its SI changing, taken over every later flop and shift. The SQ lag is the delay from Q to SQ over the pulse width at the same flop. Q changes late in the pulse, about 200 ps after PL rises at tt, because the latch resolves after the pass devices have pulled one side low. The SQ inverter is therefore 0.25 um long, which delays SQ enough to keep the lag between 0.5 and 1.5 pulse widths and adds hold margin. Its NMOS is the weaker side, because Q falls later than it rises.
+The hold margin is the time from PL falling at a flop's own pin to its SI changing, taken over every later flop and shift. The SQ lag is the delay from Q to SQ over the pulse width at the same flop. Q changes about 200 ps after PL rises at tt, near or after the end of the pulse, because the latch resolves only after the pass devices have pulled one side low. The SQ inverter is therefore 0.25 um long, which delays SQ enough to keep the lag between 0.5 and 1.5 pulse widths and adds hold margin. Its NMOS is the weaker side, so that SQ falls later after Q, which falls later than it rises, and the lag is alike for both edges.
 
 T2 supplies the hold margin only in part. With T2 held on (the sign-off's faults bypass_t2_a and bypass_t2_b), SQ follows S during the pulse, but S resolves late, so the margin at the widest pulse falls to 23 ps at tt and 9 ps at slow_hot in variant A, and to 8 ps and -16 ps in variant B. The sign-off therefore catches this fault in variant B only, and the miss in variant A stands in the pending list. With T2 the margin is 108 ps or more at every corner.
 
@@ -487,6 +487,6 @@ The latch supply fault in the layout wiring comes with the layout of variant A.
 Open points
 -----------
 
-- PL to Q is 196 ps (A) and 183 ps (B) at tt, against about 205 ps CLK to Q for sg13g2_sdfrbpq_1 at 10 fF in the kit's Liberty. The compare rows ask for 0.8 of the kit flop, so they are likely to miss. A faster latch needs a stronger pull-up of the rising side, which a one-finger island PMOS does not give.
+- PL to Q is 196 ps (A) and 183 ps (B) at tt, against about 205 ps CLK to Q for sg13g2_sdfrbpq_1 at 10 fF in the kit's Liberty. The compare rows ask for 0.8 of the kit flop, so they are likely to miss. The latch resolves only after the pass devices have pulled one side low, and a wider latch PMOS, which the island would hold, made PL to Q no faster (the alternative "latch PMOS W 0.30").
 - The least capture width is measured with sharp PL edges. In a probe, a variant A flop whose buffer carried 45 fF more than its neighbour's missed a capture at tt at the widest pulse, so the pulse bench must measure capture with the real edges of a buffer branch.
 - The header's share of the standby current, and the leakage rows per bit, come with ilkeep_hdrsw_4.

@@ -24,8 +24,12 @@ def off_pa(corner: str, model: str, length: float) -> float:
 def main() -> int:
     models = ("sg13_lv_nmos", "sg13_lv_pmos")
     with pool() as workers:
-        jobs = {(model, corner, length): workers.submit(off_pa, corner, model, length)
-                for model in models for corner in CORNERS for length in LENGTHS}
+        jobs = {}
+        for model in models:
+            for corner in CORNERS:
+                print(f"length_sweep: {model} at {corner}", flush=True)
+                for length in LENGTHS:
+                    jobs[model, corner, length] = workers.submit(off_pa, corner, model, length)
         print(f"| device, W = {WIDTH} um | corner | " + " | ".join(f"L = {length:.2f} um" for length in LENGTHS) + " |")
         print("|---|---|" + "---|" * len(LENGTHS))
         try:
