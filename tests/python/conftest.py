@@ -22,16 +22,20 @@ def generator() -> Path:
     return binary
 
 
+def run_logged(command: list[str]) -> subprocess.CompletedProcess:
+    """Run a command and print it, its exit code and its output."""
+    print("running " + " ".join(command))
+    result = subprocess.run(command, capture_output=True, text=True, check=False)
+    print(f"exit {result.returncode}")
+    for line in (result.stdout + result.stderr).splitlines():
+        print(f"  {line}")
+    return result
+
+
 @pytest.fixture(scope="session")
 def run_generator(generator):
     def run(out: Path, specs=SPECS, template: Path = TEMPLATE) -> subprocess.CompletedProcess:
-        command = [str(generator), "--template", str(template), "--out", str(out)] + [str(spec) for spec in specs]
-        print("running " + " ".join(command))
-        result = subprocess.run(command, capture_output=True, text=True, check=False)
-        print(f"exit {result.returncode}")
-        for line in (result.stdout + result.stderr).splitlines():
-            print(f"  {line}")
-        return result
+        return run_logged([str(generator), "--template", str(template), "--out", str(out)] + [str(spec) for spec in specs])
 
     return run
 

@@ -3,10 +3,10 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import run_logged
 
 REPO = Path(__file__).resolve().parents[2]
 TESTBENCH = REPO / "tests" / "cases" / "verilog" / "flop_tb.v"
@@ -14,15 +14,6 @@ FLOPS = ["ilkeep_rsdpffa_1", "ilkeep_rsdpffb_1"]
 SPECS = [REPO / "specs" / f"{cell}.toml" for cell in FLOPS]
 CHECKS = {False: 11, True: 18}
 SUMMARY = re.compile(r"flop_tb: (\d+) checks passed, (\d+) failed")
-
-
-def run(command: list[str]) -> subprocess.CompletedProcess:
-    print("running " + " ".join(command))
-    result = subprocess.run(command, capture_output=True, text=True, check=False)
-    print(f"exit {result.returncode}")
-    for line in (result.stdout + result.stderr).splitlines():
-        print(f"  {line}")
-    return result
 
 
 @pytest.fixture(scope="module")
@@ -66,12 +57,12 @@ def test_model_passes_testbench(simulator, flop_views, tmp_path, cell, power_pin
     command = [simulator["iverilog"], "-g2005", "-Wall", f"-DCELL={cell}", "-o", str(binary)]
     if power_pins:
         command.append("-DUSE_POWER_PINS")
-    compiled = run(command + [str(TESTBENCH), str(model)])
+    compiled = run_logged(command + [str(TESTBENCH), str(model)])
     assert compiled.returncode == 0, compiled.stderr
     assert str(model) not in compiled.stderr, f"iverilog warns about {model}"
 
     # Run it and read the summary
-    simulated = run([simulator["vvp"], "-n", str(binary)])
+    simulated = run_logged([simulator["vvp"], "-n", str(binary)])
     assert simulated.returncode == 0, simulated.stderr
     failures = [line for line in simulated.stdout.splitlines() if "FAIL" in line]
     assert failures == []
