@@ -31,14 +31,18 @@ def powered(vdd: float) -> str:
     return f"vdd vdd 0 {vdd}\nvvdd vvdd 0 {vdd}\nvretn retn 0 {vdd}\n"
 
 
+def write(cell: str, sizes: dict, vdd: float, data: int, pulse: str, buffer: str) -> str:
+    """A powered flop that keeps the opposite of data, with D at data and PL from a pulse through a kit buffer."""
+    kept = vdd * (1 - data)
+    return (schematic(cell, sizes) + dut(cell) + powered(vdd) + f"vclr clr 0 0\nvd d 0 {vdd * data}\n"
+            f"vpl pl_source 0 {pulse}\nxbuffer pl pl_source vdd 0 {buffer}\n"
+            f".ic v(x1.s)={kept} v(x1.sb)={vdd - kept}\n")
+
+
 def captures(corner: str, cell: str, sizes: dict, data: int, width_ps: float) -> bool:
     """Whether one PL pulse of this width, through a kit 4x buffer, writes data over the opposite state."""
     vdd = CORNERS[corner][1]
-    kept = vdd * (1 - data)
-    body = (schematic(cell, sizes) + dut(cell) + powered(vdd) + f"vclr clr 0 0\nvd d 0 {vdd * data}\n"
-            f"vpl pl_source 0 pulse(0 {vdd} 0.5n 20p 20p {width_ps}p 10n)\n"
-            "xbuffer pl pl_source vdd 0 sg13g2_buf_4\n"
-            f".ic v(x1.s)={kept} v(x1.sb)={vdd - kept}\n"
+    body = (write(cell, sizes, vdd, data, f"pulse(0 {vdd} 0.5n 20p 20p {width_ps}p 10n)", "sg13g2_buf_4") +
             f".tran 1p {width_ps + 2000}p\n.meas tran qend find v(q) at={width_ps + 1900}p\n")
     return (run(corner, body, ["qend"])["qend"] > vdd / 2) == bool(data)
 
@@ -57,11 +61,7 @@ def clears(corner: str, cell: str, sizes: dict, width_ps: float) -> bool:
 def clock_to_q_ps(corner: str, cell: str, sizes: dict, data: int) -> float:
     """PL rising at the pin to Q, writing data over the opposite state, with PL through a kit 2x buffer."""
     vdd = CORNERS[corner][1]
-    kept = vdd * (1 - data)
-    body = (schematic(cell, sizes) + dut(cell) + powered(vdd) + f"vclr clr 0 0\nvd d 0 {vdd * data}\n"
-            f"vpl pl_source 0 pulse(0 {vdd} 0.5n 50p 50p 250p 10n)\n"
-            "xbuffer pl pl_source vdd 0 sg13g2_buf_2\n"
-            f".ic v(x1.s)={kept} v(x1.sb)={vdd - kept}\n"
+    body = (write(cell, sizes, vdd, data, f"pulse(0 {vdd} 0.5n 50p 50p 250p 10n)", "sg13g2_buf_2") +
             f".tran 1p 2n\n.meas tran delay trig v(pl) val={vdd / 2} rise=1 targ v(q) val={vdd / 2} cross=1\n")
     return 1e12 * run(corner, body, ["delay"])["delay"]
 
