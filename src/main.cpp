@@ -1,7 +1,7 @@
 // ilkeep command
 #include <filesystem>
-#include <fstream>
 #include <iostream>
+#include <map>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -9,14 +9,10 @@
 #include "cells/cells.hpp"
 #include "circuits/circuit.hpp"
 #include "template/template.hpp"
+#include "writers/output.hpp"
 #include "writers/writers.hpp"
 
 namespace {
-
-struct OutputFile {
-    std::filesystem::path path;
-    std::string bytes;
-};
 
 int usage()
 {
@@ -45,16 +41,20 @@ int main(int argc, char** argv)
     if (template_path.empty() || out_folder.empty() || spec_paths.empty())
         return usage();
 
-    // Build every view in memory first, so a refused spec writes nothing
-    std::vector<OutputFile> outputs;
     try {
+        // Build every view in memory first, so a refused spec writes nothing
+        std::vector<ilkeep::writers::View> views;
         ilkeep::RowTemplate row = ilkeep::read_template(template_path);
         std::ostringstream site;
         ilkeep::writers::write_site_lef(site, row);
-        outputs.push_back({out_folder / "lef" / (row.site_name + "_site.lef"), site.str()});
+        views.push_back({out_folder / "lef" / (row.site_name + "_site.lef"), site.str()});
 
+        std::map<std::string, std::string> spec_of_cell;
         for (const auto& spec_path : spec_paths) {
             ilkeep::CellSpec spec = ilkeep::read_spec(spec_path);
+            auto [earlier, first] = spec_of_cell.emplace(spec.cell, spec_path);
+            if (!first)
+                throw std::runtime_error(spec_path + ": cell: " + spec.cell + " is also built from " + earlier->second);
             ilkeep::Circuit circuit = ilkeep::build_circuit(spec);
 
             // Draw and abstract only the families that have a layout builder
@@ -65,34 +65,26 @@ int main(int argc, char** argv)
                 ilkeep::writers::write_gds(gds, circuit.cell, {cell.get()});
                 std::ostringstream lef;
                 ilkeep::writers::write_lef(lef, *cell, circuit, row);
-                outputs.push_back({out_folder / "gds" / (circuit.cell + ".gds"), gds.str()});
-                outputs.push_back({out_folder / "lef" / (circuit.cell + ".lef"), lef.str()});
+                views.push_back({out_folder / "gds" / (circuit.cell + ".gds"), gds.str()});
+                views.push_back({out_folder / "lef" / (circuit.cell + ".lef"), lef.str()});
             }
 
             std::ostringstream cdl;
             ilkeep::writers::write_cdl(cdl, circuit);
             std::ostringstream verilog;
             ilkeep::writers::write_verilog(verilog, circuit);
-            outputs.push_back({out_folder / "cdl" / (circuit.cell + ".cdl"), cdl.str()});
-            outputs.push_back({out_folder / "verilog" / (circuit.cell + ".v"), verilog.str()});
+            views.push_back({out_folder / "cdl" / (circuit.cell + ".cdl"), cdl.str()});
+            views.push_back({out_folder / "verilog" / (circuit.cell + ".v"), verilog.str()});
             std::cout << "ilkeep: built " << circuit.cell << " from " << spec_path
                       << (layout ? "" : " (schematic and model; no layout yet)") << "\n";
         }
+
+        // Write the views
+        ilkeep::writers::write_views(views);
+        std::cout << "ilkeep: wrote " << views.size() << " files under " << out_folder.string() << "\n";
     } catch (const std::exception& error) {
         std::cerr << "ilkeep: error: " << error.what() << "\n";
         return 1;
     }
-
-    // Write the views
-    for (const auto& output : outputs) {
-        std::filesystem::create_directories(output.path.parent_path());
-        std::ofstream file(output.path, std::ios::binary);
-        file.write(output.bytes.data(), static_cast<std::streamsize>(output.bytes.size()));
-        if (!file) {
-            std::cerr << "ilkeep: error: cannot write " << output.path << "\n";
-            return 1;
-        }
-    }
-    std::cout << "ilkeep: wrote " << outputs.size() << " files under " << out_folder << "\n";
     return 0;
 }

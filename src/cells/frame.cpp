@@ -62,7 +62,12 @@ const std::map<std::string, Builder>& builders()
 {
     static const std::map<std::string, Builder> table = {
         {"inverter", build_inverter},
-        {"tap", [](const Circuit& circuit, const CellSpec&, const RowTemplate& row) { return build_tap(circuit, row); }},
+        {"tap", [](const Circuit& circuit, const CellSpec& spec, const RowTemplate& row) {
+             // Keep the tap's name as the template gives it, because the block flow places taps by that name
+             if (circuit.cell != row.tap_cell)
+                 throw std::runtime_error(spec.path + ": cell: the tap is named " + row.tap_cell + " in " + row.path);
+             return build_tap(circuit, row);
+         }},
     };
     return table;
 }

@@ -7,6 +7,7 @@
 
 #include <toml++/toml.hpp>
 
+#include "inputs/toml_input.hpp"
 #include "rules/sg13g2_rules.hpp"
 
 namespace ilkeep {
@@ -157,33 +158,14 @@ FamilyCircuit retention_flop_circuit(const CellSpec& spec)
 const std::map<std::string, Family>& families()
 {
     static const std::map<std::string, Family> table = {
-        {"inverter", {{"drive"}, {}, {}, inverter_circuit}},
+        {"inverter", {{}, {}, {}, inverter_circuit}},
         {"tap", {{}, {}, {}, tap_circuit}},
         {"retention_flop", {{"scan", "clear"}, {"scan", "clear"}, {"A", "B"}, retention_flop_circuit}},
     };
     return table;
 }
 
-[[noreturn]] void refuse(const std::string& path, const std::string& key, const std::string& message)
-{
-    throw std::runtime_error(path + ": " + key + ": " + message);
-}
-
-Coord spec_length(const toml::node_view<const toml::node>& node, const std::string& path, const std::string& key)
-{
-    auto value = node.value<double>();
-    if (!value)
-        refuse(path, key, node ? "not a number" : "missing");
-    Coord nm = 0;
-    try {
-        nm = geometry::from_um_on_grid(*value, rules::grid_nm);
-    } catch (const std::invalid_argument& error) {
-        refuse(path, key, error.what());
-    }
-    if (nm <= 0)
-        refuse(path, key, "must be positive");
-    return nm;
-}
+using inputs::refuse;
 
 }  // namespace
 
@@ -210,14 +192,7 @@ std::vector<std::string> Circuit::port_names() const
 
 CellSpec read_spec(const std::string& path)
 {
-    toml::table root;
-    try {
-        root = toml::parse_file(path);
-    } catch (const toml::parse_error& error) {
-        throw std::runtime_error(path + ":" + std::to_string(error.source().begin.line) + ": " +
-                                 std::string(error.description()));
-    }
-
+    const toml::table root = inputs::parse_file(path);
     CellSpec spec;
     spec.path = path;
 
@@ -227,47 +202,48 @@ CellSpec read_spec(const std::string& path)
         if (name != "cell" && name != "family" && name != "variant" && name != "options" && name != "devices")
             refuse(path, name, "unknown key");
     }
-    auto cell = root["cell"].value<std::string>();
-    auto family = root["family"].value<std::string>();
-    if (!cell || cell->empty())
-        refuse(path, "cell", "missing");
-    if (!family || family->empty())
+    spec.cell = inputs::read_name(root["cell"], path, "cell");
+    auto family_name = root["family"].value<std::string>();
+    if (!family_name || family_name->empty())
         refuse(path, "family", "missing");
-    spec.cell = *cell;
-    spec.family = *family;
-    if (!families().count(spec.family))
+    spec.family = *family_name;
+    auto found_family = families().find(spec.family);
+    if (found_family == families().end())
         refuse(path, "family", "unknown family '" + spec.family + "'");
+    const Family& family = found_family->second;
 
     // Read the variant, which only some families have
-    const std::set<std::string>& variants = families().at(spec.family).variants;
     auto variant = root["variant"];
-    if (variants.empty() && variant)
+    if (family.variants.empty() && variant)
         refuse(path, "variant", "family " + spec.family + " has no variants");
-    if (!variants.empty()) {
+    if (!family.variants.empty()) {
         if (!variant)
             refuse(path, "variant", "missing");
         auto name = variant.value<std::string>();
-        if (!name || !variants.count(*name)) {
+        if (!name || !family.variants.count(*name)) {
             std::string allowed;
-            for (const auto& known : variants)
+            for (const auto& known : family.variants)
                 allowed += (allowed.empty() ? "" : ", ") + known;
             refuse(path, "variant", "must be one of " + allowed);
         }
         spec.variant = *name;
     }
 
-    // Read options
+    // Read the options that the family uses
     if (auto node = root["options"]) {
         const auto* options = node.as_table();
         if (!options)
             refuse(path, "options", "must be a table");
         for (const auto& [key, value] : *options) {
-            auto number = value.value<std::int64_t>();
-            if (!number)
-                refuse(path, "options." + std::string(key.str()), "must be a whole number");
-            spec.options[std::string(key.str())] = *number;
+            std::string name(key.str());
+            if (!family.options.count(name))
+                refuse(path, "options." + name, "family " + spec.family + " has no such option");
+            spec.options[name] = inputs::read_integer(inputs::Node(value), path, "options." + name, 0, 1);
         }
     }
+    for (const auto& name : family.switches)
+        if (!spec.options.count(name))
+            refuse(path, "options." + name, "missing");
 
     // Read device sizes
     if (auto node = root["devices"]) {
@@ -285,13 +261,15 @@ CellSpec read_spec(const std::string& path)
                 if (field_name != "width" && field_name != "length" && field_name != "fingers")
                     refuse(path, prefix + "." + field_name, "unknown key");
             }
+
+            // Keep every finger at least Act.a wide and every gate at least Gat.a long
             DeviceSize size;
-            size.width = spec_length((*table)["width"], path, prefix + ".width");
-            size.length = spec_length((*table)["length"], path, prefix + ".length");
-            auto fingers = (*table)["fingers"].value<std::int64_t>();
-            if (!fingers || *fingers < 1)
-                refuse(path, prefix + ".fingers", "must be a whole number of at least 1");
-            size.fingers = static_cast<int>(*fingers);
+            size.width = inputs::read_length((*table)["width"], path, prefix + ".width", rules::Act_a,
+                                             inputs::gds_coordinate_limit);
+            size.length = inputs::read_length((*table)["length"], path, prefix + ".length", rules::Gat_a,
+                                              inputs::gds_coordinate_limit);
+            size.fingers = static_cast<int>(
+                inputs::read_integer((*table)["fingers"], path, prefix + ".fingers", 1, size.width / rules::Act_a));
             if (size.width % (size.fingers * rules::grid_nm) != 0)
                 refuse(path, prefix + ".width", "does not split into fingers on the grid");
             spec.devices[name] = size;
@@ -303,18 +281,6 @@ CellSpec read_spec(const std::string& path)
 Circuit build_circuit(const CellSpec& spec)
 {
     const Family& family = families().at(spec.family);
-
-    // Match the options against the family
-    for (const auto& [name, value] : spec.options)
-        if (!family.options.count(name))
-            refuse(spec.path, "options." + name, "family " + spec.family + " has no such option");
-    for (const auto& name : family.switches) {
-        auto found = spec.options.find(name);
-        if (found == spec.options.end())
-            refuse(spec.path, "options." + name, "missing");
-        if (found->second != 0 && found->second != 1)
-            refuse(spec.path, "options." + name, "must be 0 or 1");
-    }
 
     // Match the device sizes against the circuit of these options
     FamilyCircuit parts = family.circuit(spec);
@@ -336,10 +302,6 @@ Circuit build_circuit(const CellSpec& spec)
         if (found == spec.devices.end())
             refuse(spec.path, "devices." + entry.name, "missing size");
         const DeviceSize& size = found->second;
-        if (size.length < rules::Gat_a)
-            refuse(spec.path, "devices." + entry.name + ".length", "shorter than Gat.a");
-        if (size.width / size.fingers < rules::Act_a)
-            refuse(spec.path, "devices." + entry.name + ".width", "finger narrower than Act.a");
         circuit.devices.push_back({entry.name, entry.model, entry.drain, entry.gate, entry.source, entry.body,
                                    size.width, size.length, size.fingers});
     }

@@ -6,11 +6,24 @@
 
 #include <toml++/toml.hpp>
 
+#include "inputs/toml_input.hpp"
 #include "rules/sg13g2_rules.hpp"
 
 namespace ilkeep {
 
 namespace {
+
+using inputs::Node;
+
+// Rows of the one template that the library is drawn on
+constexpr std::int64_t library_tracks = 7;
+
+// Name a layer as the template does, without its purpose
+std::string layer_name(const rules::GdsLayer& layer)
+{
+    std::string name = layer.name;
+    return name.substr(0, name.find('.'));
+}
 
 class Reader {
 public:
@@ -18,7 +31,7 @@ public:
 
     [[noreturn]] void fail(const std::string& key, const std::string& message) const
     {
-        throw std::runtime_error(path_ + ": " + key + ": " + message);
+        inputs::refuse(path_, key, message);
     }
 
     const toml::table& group(const std::string& name)
@@ -30,59 +43,55 @@ public:
         return *table;
     }
 
-    Coord on_grid(double value, const std::string& full_key)
-    {
-        try {
-            return geometry::from_um_on_grid(value, rules::grid_nm);
-        } catch (const std::invalid_argument& error) {
-            fail(full_key, error.what());
-        }
-    }
-
-    Coord length(const toml::table& table, const std::string& group, const std::string& key)
+    Node take(const toml::table& table, const std::string& group, const std::string& key)
     {
         seen_.insert(group + "." + key);
-        auto node = table[key];
-        double value = 0;
-        if (auto number = node.value<double>())
-            value = *number;
-        else
-            fail(group + "." + key, node ? "not a number" : "missing");
-        return on_grid(value, group + "." + key);
+        return Node(table[key]);
     }
 
-    std::vector<Coord> lengths(const toml::table& table, const std::string& group, const std::string& key)
+    // Read a length of at least one grid step, or of at least zero for a position
+    Coord length(const toml::table& table, const std::string& group, const std::string& key, bool position = false)
     {
-        seen_.insert(group + "." + key);
-        const auto* array = table[key].as_array();
+        Coord least = position ? 0 : rules::grid_nm;
+        return inputs::read_length(take(table, group, key), path_, group + "." + key, least,
+                                   inputs::gds_coordinate_limit);
+    }
+
+    std::vector<Coord> positions(const toml::table& table, const std::string& group, const std::string& key)
+    {
+        const auto* array = take(table, group, key).as_array();
         if (!array || array->empty())
             fail(group + "." + key, "missing or empty list");
         std::vector<Coord> result;
-        for (const auto& element : *array) {
-            auto number = element.value<double>();
-            if (!number)
-                fail(group + "." + key, "not a list of numbers");
-            result.push_back(on_grid(*number, group + "." + key));
-        }
+        for (std::size_t i = 0; i < array->size(); ++i)
+            result.push_back(inputs::read_length(Node((*array)[i]), path_, group + "." + key, 0,
+                                                 inputs::gds_coordinate_limit));
         return result;
+    }
+
+    std::string name(const toml::table& table, const std::string& group, const std::string& key)
+    {
+        return inputs::read_name(take(table, group, key), path_, group + "." + key);
     }
 
     std::string text(const toml::table& table, const std::string& group, const std::string& key)
     {
-        seen_.insert(group + "." + key);
-        auto value = table[key].value<std::string>();
+        auto value = take(table, group, key).value<std::string>();
         if (!value || value->empty())
             fail(group + "." + key, "missing text");
         return *value;
     }
 
-    int integer(const toml::table& table, const std::string& group, const std::string& key)
+    void fixed_text(const toml::table& table, const std::string& group, const std::string& key,
+                    const std::string& drawn)
     {
-        seen_.insert(group + "." + key);
-        auto value = table[key].value<std::int64_t>();
-        if (!value)
-            fail(group + "." + key, "missing whole number");
-        return static_cast<int>(*value);
+        inputs::read_fixed_text(take(table, group, key), path_, group + "." + key, drawn);
+    }
+
+    std::int64_t integer(const toml::table& table, const std::string& group, const std::string& key,
+                         std::int64_t least, std::int64_t greatest)
+    {
+        return inputs::read_integer(take(table, group, key), path_, group + "." + key, least, greatest);
     }
 
     // Refuse keys that the reader did not take, so a typing error is never ignored.
@@ -111,75 +120,75 @@ private:
 
 RowTemplate read_template(const std::string& path)
 {
-    toml::table root;
-    try {
-        root = toml::parse_file(path);
-    } catch (const toml::parse_error& error) {
-        throw std::runtime_error(path + ":" + std::to_string(error.source().begin.line) + ": " +
-                                 std::string(error.description()));
-    }
-
+    toml::table root = inputs::parse_file(path);
     Reader reader(root, path);
     RowTemplate row;
     row.path = path;
 
     // Read site and rails
     const auto& site = reader.group("site");
-    row.site_name = reader.text(site, "site", "name");
+    row.site_name = reader.name(site, "site", "name");
     row.site_width = reader.length(site, "site", "width");
     row.height = reader.length(site, "site", "height");
-    row.tracks = reader.integer(site, "site", "tracks");
+    std::int64_t tracks = reader.integer(site, "site", "tracks", 1, inputs::gds_coordinate_limit);
+    if (tracks != library_tracks)
+        reader.fail("site.tracks", "the library is drawn on one template of " + std::to_string(library_tracks) +
+                                       " tracks, not " + std::to_string(tracks));
+    row.tracks = static_cast<int>(tracks);
     row.track_pitch = reader.length(site, "site", "track_pitch");
     row.symmetry = reader.text(site, "site", "symmetry");
+    const std::set<std::string> symmetries = {"X", "Y", "R90", "X Y", "X R90", "Y R90", "X Y R90"};
+    if (!symmetries.count(row.symmetry))
+        reader.fail("site.symmetry", "'" + row.symmetry + "' is not a LEF site symmetry");
 
     const auto& rails = reader.group("rails");
-    reader.text(rails, "rails", "layer");
+    reader.fixed_text(rails, "rails", "layer", layer_name(rules::Metal1_drawing));
     row.rail_width = reader.length(rails, "rails", "width");
-    row.vss_y = reader.length(rails, "rails", "vss_y");
-    row.vvdd_y = reader.length(rails, "rails", "vvdd_y");
+    row.vss_y = reader.length(rails, "rails", "vss_y", true);
+    row.vvdd_y = reader.length(rails, "rails", "vvdd_y", true);
 
-    const auto& tracks = reader.group("pin_tracks");
-    reader.text(tracks, "pin_tracks", "layer");
-    row.pin_tracks = reader.lengths(tracks, "pin_tracks", "y");
+    const auto& tracks_group = reader.group("pin_tracks");
+    reader.fixed_text(tracks_group, "pin_tracks", "layer", layer_name(rules::Metal1_drawing));
+    row.pin_tracks = reader.positions(tracks_group, "pin_tracks", "y");
 
     // Read supply line and routing grid
     const auto& vdd = reader.group("vdd_line");
-    reader.text(vdd, "vdd_line", "layer");
-    reader.text(vdd, "vdd_line", "net");
-    row.vdd_line_y = reader.length(vdd, "vdd_line", "y");
+    reader.fixed_text(vdd, "vdd_line", "layer", layer_name(rules::Metal2_drawing));
+    reader.fixed_text(vdd, "vdd_line", "net", "VDD");
+    row.vdd_line_y = reader.length(vdd, "vdd_line", "y", true);
     row.vdd_line_width = reader.length(vdd, "vdd_line", "width");
     row.vdd_line_max_width = reader.length(vdd, "vdd_line", "max_width");
 
     const auto& routing = reader.group("routing");
-    row.metal2_x_offset = reader.length(routing, "routing", "metal2_x_offset");
+    row.metal2_x_offset = reader.length(routing, "routing", "metal2_x_offset", true);
     row.metal2_pitch = reader.length(routing, "routing", "metal2_pitch");
 
     // Read wells and device bands
     const auto& wells = reader.group("wells");
-    row.nwell_bottom = reader.length(wells, "wells", "nwell_bottom");
-    row.nwell_top = reader.length(wells, "wells", "nwell_top");
-    row.psd_bottom = reader.length(wells, "wells", "psd_bottom");
-    row.psd_top = reader.length(wells, "wells", "psd_top");
-    reader.text(wells, "wells", "nwell_net");
+    row.nwell_bottom = reader.length(wells, "wells", "nwell_bottom", true);
+    row.nwell_top = reader.length(wells, "wells", "nwell_top", true);
+    row.psd_bottom = reader.length(wells, "wells", "psd_bottom", true);
+    row.psd_top = reader.length(wells, "wells", "psd_top", true);
+    reader.fixed_text(wells, "wells", "nwell_net", "VVDD");
 
     const auto& devices = reader.group("devices");
-    row.nmos_bottom = reader.length(devices, "devices", "nmos_bottom");
-    row.nmos_top_max = reader.length(devices, "devices", "nmos_top_max");
-    row.pmos_bottom_min = reader.length(devices, "devices", "pmos_bottom_min");
-    row.pmos_top = reader.length(devices, "devices", "pmos_top");
-    row.side_activ = reader.length(devices, "devices", "side_activ");
-    row.side_gate = reader.length(devices, "devices", "side_gate");
-    row.side_poly = reader.length(devices, "devices", "side_poly");
-    row.side_metal1 = reader.length(devices, "devices", "side_metal1");
+    row.nmos_bottom = reader.length(devices, "devices", "nmos_bottom", true);
+    row.nmos_top_max = reader.length(devices, "devices", "nmos_top_max", true);
+    row.pmos_bottom_min = reader.length(devices, "devices", "pmos_bottom_min", true);
+    row.pmos_top = reader.length(devices, "devices", "pmos_top", true);
+    row.side_activ = reader.length(devices, "devices", "side_activ", true);
+    row.side_gate = reader.length(devices, "devices", "side_gate", true);
+    row.side_poly = reader.length(devices, "devices", "side_poly", true);
+    row.side_metal1 = reader.length(devices, "devices", "side_metal1", true);
 
     const auto& islands = reader.group("islands");
-    reader.text(islands, "islands", "net");
+    reader.fixed_text(islands, "islands", "net", "VDD");
     row.island_gap = reader.length(islands, "islands", "gap");
-    row.island_top_max = reader.length(islands, "islands", "top_max");
-    row.island_bottom_min = reader.length(islands, "islands", "bottom_min");
+    row.island_top_max = reader.length(islands, "islands", "top_max", true);
+    row.island_bottom_min = reader.length(islands, "islands", "bottom_min", true);
 
     const auto& taps = reader.group("taps");
-    row.tap_cell = reader.text(taps, "taps", "cell");
+    row.tap_cell = reader.name(taps, "taps", "cell");
     row.tap_pitch = reader.length(taps, "taps", "pitch");
 
     reader.check_unknown({"reason", "nmos_reason", "pmos_reason", "side_reason"});
@@ -196,6 +205,13 @@ RowTemplate read_template(const std::string& path)
             reader.fail("pin_tracks.y", "tracks must lie at whole multiples of the pitch");
     if (row.pin_tracks.front() - rules::M1_a / 2 - row.rail_width / 2 < rules::M1_b)
         reader.fail("rails.width", "leaves less than M1.b to the first track");
+
+    // Keep Mn.b from the line to a Via1 landing that runs along it on the next track
+    Coord landing_half = rules::V1_a / 2 + rules::Mn_c;
+    Coord line_limit = 2 * (row.track_pitch - landing_half - rules::Mn_b);
+    if (row.vdd_line_max_width != line_limit)
+        reader.fail("vdd_line.max_width", "must be " + geometry::um_text(line_limit) +
+                                              " um, the widest line that keeps Mn.b to a Via1 landing on the next track");
     if (row.vdd_line_width < rules::Mn_a || row.vdd_line_width > row.vdd_line_max_width)
         reader.fail("vdd_line.width", "must lie between Mn.a and max_width");
     bool on_track = false;
@@ -213,12 +229,16 @@ RowTemplate read_template(const std::string& path)
         reader.fail("devices.pmos_top", "breaks NW.c");
     if (row.nmos_bottom < rules::pSD_j)
         reader.fail("devices.nmos_bottom", "breaks pSD.j to a tap in the facing row");
+
+    // Check the island band against NW.b1 and NW.b
     if (row.island_gap != rules::NW_b1)
         reader.fail("islands.gap", "must equal NW.b1");
-    if (row.island_top_max > row.height - rules::NW_b1)
-        reader.fail("islands.top_max", "breaks NW.b1 to the facing row's strip");
-    if (2 * row.island_bottom_min < rules::NW_b)
-        reader.fail("islands.bottom_min", "leaves less than NW.b to an island of the facing row");
+    if (row.island_top_max != row.height - rules::NW_b1)
+        reader.fail("islands.top_max", "must be " + geometry::um_text(row.height - rules::NW_b1) +
+                                           " um, NW.b1 below the facing row's strip");
+    if (row.island_bottom_min != rules::NW_b / 2)
+        reader.fail("islands.bottom_min", "must be " + geometry::um_text(rules::NW_b / 2) +
+                                              " um, half of NW.b above the VSS rail");
     if (row.tap_pitch / 2 > rules::LU_b)
         reader.fail("taps.pitch", "leaves cells more than LU.b from a tap");
     return row;

@@ -11,6 +11,16 @@ import pytest
 REPO = Path(__file__).resolve().parents[2]
 TEMPLATE = REPO / "template" / "ilkeep_7t.toml"
 SPECS = [REPO / "specs" / "ilkeep_inv_1.toml", REPO / "specs" / "ilkeep_tap.toml"]
+GRID_NM = 5
+NM_PER_UM = 1000
+
+
+def nm(value_um: float) -> int:
+    return round(value_um * NM_PER_UM)
+
+
+def files_under(folder: Path) -> list[Path]:
+    return sorted(path for path in folder.rglob("*") if path.is_file())
 
 
 @pytest.fixture(scope="session")

@@ -7,14 +7,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-REPO = Path(__file__).resolve().parents[2]
+from conftest import GRID_NM, NM_PER_UM, REPO, files_under, nm
+
 CASES = REPO / "tests" / "cases" / "specs"
 GOOD_SPEC = REPO / "specs" / "ilkeep_tap.toml"
-GRID_NM = 5
-
-
-def nm(value_um: float) -> int:
-    return round(value_um * 1000)
 
 
 def load_case(name: str) -> tuple[Path, dict]:
@@ -25,10 +21,6 @@ def load_case(name: str) -> tuple[Path, dict]:
         return path, tomllib.load(file)
 
 
-def files_under(folder: Path) -> list[Path]:
-    return sorted(path for path in folder.rglob("*") if path.is_file())
-
-
 def nmos_band(template: dict) -> int:
     devices = template["devices"]
     return nm(devices["nmos_top_max"]) - nm(devices["nmos_bottom"])
@@ -37,11 +29,14 @@ def nmos_band(template: dict) -> int:
 # Refused specs
 
 REFUSED = [
-    ("cli_unknown_key.toml", "colour"),
-    ("cli_unknown_device.toml", "devices.MX"),
-    ("cli_off_grid_width.toml", "devices.MN.width"),
-    ("cli_nmos_band_overflow.toml", "devices.MN.width"),
-    ("cli_pmos_two_fingers.toml", "devices.MP.fingers"),
+    ("unknown_top_key.toml", "library"),
+    ("unknown_device.toml", "devices.MX"),
+    ("width_off_grid.toml", "devices.MN.width"),
+    ("nmos_band_overflow.toml", "devices.MN.width"),
+    ("pmos_two_fingers.toml", "devices.MP.fingers"),
+    ("fingers_past_int.toml", "devices.MN.fingers"),
+    ("inverter_drive.toml", "options.drive"),
+    ("cell_name_path.toml", "cell"),
 ]
 
 
@@ -62,14 +57,14 @@ def test_spec_is_refused(run_generator, tmp_path, case, key):
 
 
 def test_off_grid_case_is_off_grid():
-    _, values = load_case("cli_off_grid_width.toml")
+    _, values = load_case("width_off_grid.toml")
     width = nm(values["devices"]["MN"]["width"])
     print(f"off-grid case: MN width {width} nm")
     assert width == 642 and width % GRID_NM != 0
 
 
 def test_overflow_case_is_one_step_past_the_band(template):
-    _, values = load_case("cli_nmos_band_overflow.toml")
+    _, values = load_case("nmos_band_overflow.toml")
     width = nm(values["devices"]["MN"]["width"])
     print(f"overflow case: MN width {width} nm, band {nmos_band(template)} nm")
     assert width == nmos_band(template) + GRID_NM
@@ -78,7 +73,7 @@ def test_overflow_case_is_one_step_past_the_band(template):
 # Widest accepted NMOS
 
 def test_widest_nmos_is_accepted(run_generator, template, tmp_path):
-    spec, values = load_case("cli_nmos_band_full.toml")
+    spec, values = load_case("nmos_band_full.toml")
     width = nm(values["devices"]["MN"]["width"])
     print(f"full-band case: MN width {width} nm, band {nmos_band(template)} nm")
     assert width == nmos_band(template)
@@ -97,7 +92,7 @@ def test_widest_nmos_is_accepted(run_generator, template, tmp_path):
     layout.read(str(gds))
     activ = layout.find_layer(1, 0)
     assert activ is not None, f"{gds} has no Activ"
-    scale = layout.dbu * 1000
+    scale = layout.dbu * NM_PER_UM
     bottom = nm(template["devices"]["nmos_bottom"])
     top = nm(template["devices"]["nmos_top_max"])
     spans = [(round(box.bottom * scale), round(box.top * scale))

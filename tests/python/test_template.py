@@ -8,15 +8,12 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-REPO = Path(__file__).resolve().parents[2]
+from conftest import NM_PER_UM, REPO, files_under, nm
+
 RULES_HEADER = REPO / "src" / "rules" / "sg13g2_rules.hpp"
 GARBLED_TEMPLATE = REPO / "tests" / "cases" / "templates" / "garbled.toml"
 RULE_LINE = re.compile(r"inline constexpr std::int64_t (\w+) = (-?\d+);.*")
 CELLS = ["ilkeep_inv_1", "ilkeep_tap"]
-
-
-def nm(value_um: float) -> int:
-    return round(value_um * 1000)
 
 
 def rule_values(*names: str) -> dict[str, int]:
@@ -30,10 +27,6 @@ def rule_values(*names: str) -> dict[str, int]:
         pytest.fail(f"{RULES_HEADER} lacks {', '.join(missing)}")
     print("rules " + ", ".join(f"{name} = {values[name]} nm" for name in names))
     return {name: values[name] for name in names}
-
-
-def files_under(folder: Path) -> list[Path]:
-    return sorted(path for path in folder.rglob("*") if path.is_file())
 
 
 # Via1 landing next to the always-on line
@@ -81,7 +74,7 @@ def test_generated_vdd_line_width(views, template, cell):
     assert top is not None, f"{path} has no cell {cell}"
     metal2 = layout.find_layer(10, 0)
     assert metal2 is not None, f"{path} has no Metal2"
-    scale = layout.dbu * 1000
+    scale = layout.dbu * NM_PER_UM
     boxes = [shape.bbox() for shape in top.shapes(metal2).each()]
     lines = [box for box in boxes if box.bottom * scale < line_y < box.top * scale]
     assert len(lines) == 1, f"{cell}: {len(lines)} Metal2 shapes cross y = {line_y} nm"

@@ -1,14 +1,12 @@
 # View readback tests
 from __future__ import annotations
 
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import pytest
 
-GRID_NM = 5
-NM_PER_UM = 1000
+from conftest import GRID_NM, NM_PER_UM, nm
 
 BOUNDARY = (189, 4)
 METAL1 = (8, 0)
@@ -23,10 +21,6 @@ PSD = (14, 0)
 PIN_OF_TEXT = {METAL1_TEXT: METAL1_PIN, METAL2_TEXT: METAL2_PIN}
 
 CELLS = {"ilkeep_inv_1": True, "ilkeep_tap": False}
-
-
-def nm(value_um: float) -> int:
-    return round(value_um * NM_PER_UM)
 
 
 @dataclass
@@ -206,178 +200,6 @@ def test_gds_read_with_klayout(views, template, cell):
     print(f"reading {path} with klayout.db")
     ports = subckt_ports(views / "cdl" / f"{cell}.cdl", cell)
     check_layout(read_with_klayout(path), cell, CELLS[cell], template, ports)
-
-
-# LEF parser
-
-NUMBER = r"-?\d+(?:\.\d+)?"
-LEF_LINES = [
-    ("version", re.compile(r"VERSION \S+ ;")),
-    ("busbits", re.compile(r'BUSBITCHARS "\S+" ;')),
-    ("divider", re.compile(r'DIVIDERCHAR "\S+" ;')),
-    ("site_block", re.compile(r"SITE (\S+)")),
-    ("site", re.compile(r"SITE (\S+) ;")),
-    ("macro", re.compile(r"MACRO (\S+)")),
-    ("class", re.compile(r"CLASS (CORE|CORE WELLTAP) ;")),
-    ("symmetry", re.compile(r"SYMMETRY ((?:X|Y|R90)(?: (?:X|Y|R90))*) ;")),
-    ("size", re.compile(rf"SIZE ({NUMBER}) BY ({NUMBER}) ;")),
-    ("origin", re.compile(rf"ORIGIN {NUMBER} {NUMBER} ;")),
-    ("foreign", re.compile(rf"FOREIGN \S+ {NUMBER} {NUMBER} ;")),
-    ("pin", re.compile(r"PIN (\S+)")),
-    ("direction", re.compile(r"DIRECTION (INPUT|OUTPUT|INOUT) ;")),
-    ("use", re.compile(r"USE (SIGNAL|POWER|GROUND) ;")),
-    ("shape", re.compile(r"SHAPE ABUTMENT ;")),
-    ("port", re.compile(r"PORT")),
-    ("obs", re.compile(r"OBS")),
-    ("layer", re.compile(r"LAYER (Metal1|Metal2) ;")),
-    ("rect", re.compile(rf"RECT {NUMBER} {NUMBER} {NUMBER} {NUMBER} ;")),
-    ("end_library", re.compile(r"END LIBRARY")),
-    ("end_named", re.compile(r"END (\S+)")),
-    ("end", re.compile(r"END")),
-]
-
-
-def parse_lef(path: Path) -> dict:
-    sites: dict[str, tuple[int, int]] = {}
-    macros: dict[str, dict] = {}
-    stack: list[tuple[str, str]] = []
-    ended = False
-    for number, raw in enumerate(path.read_text().splitlines(), start=1):
-        line = raw.strip()
-        where = f"{path}:{number}"
-        if not line or line.startswith("#"):
-            continue
-        if ended:
-            pytest.fail(f"{where}: text after END LIBRARY: {raw!r}")
-        for kind, pattern in LEF_LINES:
-            match = pattern.fullmatch(line)
-            if match:
-                break
-        else:
-            pytest.fail(f"{where}: line not understood: {raw!r}")
-
-        block = stack[-1] if stack else ("library", "")
-        if kind == "site_block" and block[0] == "library":
-            sites[match[1]] = None
-            stack.append(("site", match[1]))
-        elif kind == "macro" and block[0] == "library":
-            macros[match[1]] = {"size": None, "site": None, "pins": []}
-            stack.append(("macro", match[1]))
-        elif kind == "size" and block[0] in ("site", "macro"):
-            size = (nm(float(match[1])), nm(float(match[2])))
-            if block[0] == "site":
-                sites[block[1]] = size
-            else:
-                macros[block[1]]["size"] = size
-        elif kind == "site" and block[0] == "macro":
-            macros[block[1]]["site"] = match[1]
-        elif kind == "pin" and block[0] == "macro":
-            macros[block[1]]["pins"].append(match[1])
-            stack.append(("pin", match[1]))
-        elif kind in ("port", "obs") and block[0] in ("pin", "macro"):
-            stack.append((kind, ""))
-        elif kind == "end_named" and block[0] in ("site", "macro", "pin") and block[1] == match[1]:
-            stack.pop()
-        elif kind == "end" and block[0] in ("port", "obs"):
-            stack.pop()
-        elif kind == "end_library" and block[0] == "library":
-            ended = True
-        elif kind in ("version", "busbits", "divider") and block[0] == "library":
-            pass
-        elif kind in ("class", "symmetry") and block[0] in ("site", "macro"):
-            pass
-        elif kind in ("origin", "foreign") and block[0] == "macro":
-            pass
-        elif kind in ("direction", "use", "shape") and block[0] == "pin":
-            pass
-        elif kind in ("layer", "rect") and block[0] in ("port", "obs"):
-            pass
-        else:
-            pytest.fail(f"{where}: {kind} line out of place in {block[0]}: {raw!r}")
-    if not ended or stack:
-        pytest.fail(f"{path}: ends without END LIBRARY or inside {stack}")
-    return {"sites": sites, "macros": macros}
-
-
-def gds_boundary(path: Path) -> tuple[int, int, int, int]:
-    boundaries = read_with_klayout(path).rects.get(BOUNDARY, [])
-    assert len(boundaries) == 1
-    return boundaries[0]
-
-
-def test_site_lef(views, template):
-    path = views / "lef" / f"{template['site']['name']}_site.lef"
-    print(f"parsing {path}")
-    parsed = parse_lef(path)
-    site = template["site"]
-    print(f"sites {parsed['sites']}")
-    assert parsed["sites"] == {"ilkeep_7t": (nm(site["width"]), nm(site["height"]))}
-    assert site["name"] == "ilkeep_7t"
-    assert parsed["macros"] == {}
-
-
-@pytest.mark.parametrize("cell", CELLS)
-def test_lef_read_with_klayout(views, template, cell):
-    import klayout.db as db
-
-    site_lef = views / "lef" / f"{template['site']['name']}_site.lef"
-    cell_lef = views / "lef" / f"{cell}.lef"
-    print(f"reading {site_lef} and {cell_lef} with klayout.db")
-    options = db.LoadLayoutOptions()
-    config = options.lefdef_config
-    config.produce_cell_outlines = True
-    config.cell_outline_layer = "OUTLINE"
-    config.produce_lef_pins = True
-    config.produce_lef_labels = True
-    options.lefdef_config = config
-    layout = db.Layout()
-    layout.read(str(site_lef), options)
-    layout.read(str(cell_lef), options)
-
-    macro = layout.cell(cell)
-    assert macro is not None, f"{cell_lef}: klayout found no macro {cell}"
-    outline = layout.find_layer(db.LayerInfo("OUTLINE"))
-    assert outline is not None, f"{cell_lef}: klayout drew no outline"
-    scale = layout.dbu * NM_PER_UM
-    boxes = [shape.box for shape in macro.shapes(outline).each()]
-    assert len(boxes) == 1
-    size = (round(boxes[0].left * scale), round(boxes[0].bottom * scale),
-            round(boxes[0].right * scale), round(boxes[0].top * scale))
-    boundary = gds_boundary(views / "gds" / f"{cell}.gds")
-    print(f"{cell}: LEF outline {size}, GDS boundary {boundary}")
-    assert size == boundary
-
-    labels = set()
-    for index in layout.layer_indexes():
-        for shape in macro.shapes(index).each():
-            if shape.is_text():
-                labels.add(shape.text.string)
-    ports = subckt_ports(views / "cdl" / f"{cell}.cdl", cell)
-    print(f"{cell}: LEF pin labels {sorted(labels)}, CDL ports {ports}")
-    assert labels == set(ports)
-
-
-@pytest.mark.parametrize("cell", CELLS)
-def test_lef_parsed(views, template, cell):
-    path = views / "lef" / f"{cell}.lef"
-    print(f"parsing {path}")
-    parsed = parse_lef(path)
-    assert parsed["sites"] == {}
-    assert list(parsed["macros"]) == [cell]
-    macro = parsed["macros"][cell]
-    boundary = gds_boundary(views / "gds" / f"{cell}.gds")
-    ports = subckt_ports(views / "cdl" / f"{cell}.cdl", cell)
-    print(f"{cell}: SIZE {macro['size']}, SITE {macro['site']}, PIN {macro['pins']}")
-    assert (0, 0) + macro["size"] == boundary
-    assert macro["site"] == template["site"]["name"] == "ilkeep_7t"
-    assert macro["pins"] == ports
-
-
-def test_lef_parser_refuses_unknown_line(tmp_path):
-    path = tmp_path / "odd.lef"
-    path.write_text("VERSION 5.8 ;\nMACRO odd\n  PROPERTY colour blue ;\nEND odd\nEND LIBRARY\n")
-    with pytest.raises(pytest.fail.Exception, match="line not understood"):
-        parse_lef(path)
 
 
 def test_two_runs_give_identical_views(views, run_generator, tmp_path):

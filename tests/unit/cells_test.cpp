@@ -20,6 +20,7 @@ namespace layers = devices::layers;
 using ilkeep::testing::names_all;
 using ilkeep::testing::runtime_error_of;
 using ilkeep::testing::source_path;
+using ilkeep::testing::TemporaryFolder;
 
 RowTemplate real_row()
 {
@@ -103,13 +104,13 @@ TEST(Cells, InverterPinsHoldVia1LandingOnTrackCrossings)
 
 TEST(Cells, NmosWiderThanBandIsRefused)
 {
-    std::string path = source_path("tests/cases/specs/wide_nmos.toml");
+    std::string path = source_path("tests/cases/specs/nmos_band_overflow.toml");
     std::string message = runtime_error_of([&] { cell_of(path, real_row()); });
     EXPECT_TRUE(names_all(message, {path, "devices.MN.width"}));
 }
 
 // Write the real inverter spec with another PMOS width.
-std::string inverter_with_pmos_width(const std::string& width)
+std::string inverter_with_pmos_width(const std::string& width, const TemporaryFolder& folder)
 {
     std::ifstream in(source_path("specs/ilkeep_inv_1.toml"));
     std::stringstream text;
@@ -119,7 +120,7 @@ std::string inverter_with_pmos_width(const std::string& width)
     std::size_t line = body.find("width = ", device);
     std::size_t end = body.find('\n', line);
     body.replace(line, end - line, "width = " + width);
-    auto path = std::filesystem::temp_directory_path() / ("ilkeep_inv_pmos_" + width + ".toml");
+    auto path = folder.path() / ("ilkeep_inv_pmos_" + width + ".toml");
     std::ofstream(path) << body;
     return path.string();
 }
@@ -127,11 +128,19 @@ std::string inverter_with_pmos_width(const std::string& width)
 TEST(Cells, PmosAtBandBottomIsAcceptedAndOneStepPastIsRefused)
 {
     RowTemplate row = real_row();
+    TemporaryFolder folder;
     Coord band = row.pmos_top - row.pmos_bottom_min;
     ASSERT_EQ(band, 1030);
-    EXPECT_NO_THROW(cell_of(inverter_with_pmos_width("1.03"), row));
-    std::string past = inverter_with_pmos_width("1.035");
+    EXPECT_NO_THROW(cell_of(inverter_with_pmos_width("1.03", folder), row));
+    std::string past = inverter_with_pmos_width("1.035", folder);
     EXPECT_TRUE(names_all(runtime_error_of([&] { cell_of(past, row); }), {past, "devices.MP.width"}));
+}
+
+TEST(Cells, TapUnderAnotherNameIsRefused)
+{
+    std::string path = source_path("tests/cases/specs/tap_renamed.toml");
+    std::string message = runtime_error_of([&] { cell_of(path, real_row()); });
+    EXPECT_TRUE(names_all(message, {path, "cell", "ilkeep_tap"}));
 }
 
 // Families without a layout

@@ -33,7 +33,7 @@ TEST(Spec, InverterReadsAndBuildsBothDevices)
     CellSpec spec = read_spec(source_path("specs/ilkeep_inv_1.toml"));
     EXPECT_EQ(spec.cell, "ilkeep_inv_1");
     EXPECT_EQ(spec.family, "inverter");
-    EXPECT_EQ(spec.options.at("drive"), 1);
+    EXPECT_TRUE(spec.options.empty());
 
     Circuit circuit = build_circuit(spec);
     ASSERT_EQ(circuit.devices.size(), 2u);
@@ -95,11 +95,34 @@ INSTANTIATE_TEST_SUITE_P(
         Refusal{"flop_variant_missing.toml", {"variant", "missing"}},
         Refusal{"flop_variant_c.toml", {"variant", "A, B"}},
         Refusal{"inverter_with_variant.toml", {"variant", "inverter"}},
-        Refusal{"flop_scan_two.toml", {"options.scan", "0 or 1"}},
+        Refusal{"flop_scan_two.toml", {"options.scan", "outside 0 to 1"}},
         Refusal{"flop_clear_missing.toml", {"options.clear", "missing"}},
         Refusal{"flop_drive.toml", {"options.drive", "family retention_flop has no such option"}},
-        Refusal{"flop_b_with_p3.toml", {"devices.MP3", "variant B"}}),
+        Refusal{"flop_b_with_p3.toml", {"devices.MP3", "variant B"}},
+        Refusal{"inverter_drive.toml", {"options.drive", "family inverter has no such option"}},
+        Refusal{"fingers_past_int.toml", {"devices.MN.fingers", "4294967296"}},
+        Refusal{"fingers_past_width.toml", {"devices.MN.fingers", "outside 1 to 4"}},
+        Refusal{"length_below_gat.toml", {"devices.MN.length", "0.125"}},
+        Refusal{"width_not_finite.toml", {"devices.MN.width", "GDS coordinate range"}},
+        Refusal{"width_past_gds.toml", {"devices.MN.width", "GDS coordinate range"}},
+        Refusal{"cell_name_path.toml", {"cell", "../ilkeep_inv_1"}}),
     [](const ::testing::TestParamInfo<Refusal>& info) { return info.param.file.substr(0, info.param.file.find('.')); });
+
+// Missing files
+
+TEST(SpecFile, MissingSpecIsNamedWithoutALineNumber)
+{
+    std::string path = case_path("absent.toml");
+    std::string message = refusal_of(path);
+    EXPECT_TRUE(names_all(message, {path + ": cannot read"}));
+    EXPECT_EQ(message.find(path + ":0"), std::string::npos) << message;
+}
+
+TEST(SpecFile, FolderIsRefused)
+{
+    std::string path = source_path("specs");
+    EXPECT_TRUE(names_all(refusal_of(path), {path + ": cannot read", "folder"}));
+}
 
 }  // namespace
 }  // namespace ilkeep

@@ -1,11 +1,16 @@
 // Unit test support
 #pragma once
 
+#include <cctype>
+#include <filesystem>
 #include <functional>
 #include <ostream>
 #include <stdexcept>
 #include <string>
+#include <system_error>
 #include <vector>
+
+#include <stdlib.h>
 
 #include <gtest/gtest.h>
 
@@ -42,6 +47,35 @@ inline void PrintTo(const Refusal& refusal, std::ostream* out)
 {
     *out << refusal.file;
 }
+
+// Folder of one test, removed when the test ends
+class TemporaryFolder {
+public:
+    TemporaryFolder()
+    {
+        const auto* test = ::testing::UnitTest::GetInstance()->current_test_info();
+        std::string name = std::string(test->test_suite_name()) + "_" + test->name();
+        for (char& character : name)
+            if (!std::isalnum(static_cast<unsigned char>(character)))
+                character = '_';
+        std::string pattern = (std::filesystem::temp_directory_path() / ("ilkeep_" + name + "_XXXXXX")).string();
+        if (!::mkdtemp(pattern.data()))
+            throw std::runtime_error("cannot make a temporary folder from " + pattern);
+        path_ = pattern;
+    }
+    ~TemporaryFolder()
+    {
+        std::error_code ignored;
+        std::filesystem::remove_all(path_, ignored);
+    }
+    TemporaryFolder(const TemporaryFolder&) = delete;
+    TemporaryFolder& operator=(const TemporaryFolder&) = delete;
+
+    const std::filesystem::path& path() const { return path_; }
+
+private:
+    std::filesystem::path path_;
+};
 
 inline ::testing::AssertionResult names_all(const std::string& message, const std::vector<std::string>& words)
 {

@@ -1,8 +1,9 @@
 // Template limit tests
-#include <filesystem>
 #include <fstream>
+#include <ostream>
 #include <sstream>
 #include <string>
+#include <vector>
 
 #include <gtest/gtest.h>
 
@@ -15,36 +16,48 @@ namespace {
 using ilkeep::testing::names_all;
 using ilkeep::testing::runtime_error_of;
 using ilkeep::testing::source_path;
+using ilkeep::testing::TemporaryFolder;
 
-struct Limit {
+struct Edit {
     std::string group;
     std::string key;
-    std::string at_limit;
-    std::string past_limit;
-    std::string named_key;
+    std::string value;
 };
 
-// Write the real template with one value of one group replaced.
-std::string template_with(const std::string& group, const std::string& key, const std::string& value,
-                          const std::string& name)
+// Write the real template with some values replaced.
+std::string template_with(const std::vector<Edit>& edits, const TemporaryFolder& folder, const std::string& name)
 {
     std::ifstream in(source_path("template/ilkeep_7t.toml"));
     std::stringstream text;
     text << in.rdbuf();
     std::string body = text.str();
 
-    std::size_t group_start = body.find("[" + group + "]");
-    EXPECT_NE(group_start, std::string::npos) << group;
-    std::size_t line_start = body.find("\n" + key + " = ", group_start);
-    EXPECT_NE(line_start, std::string::npos) << group << "." << key;
-    std::size_t line_end = body.find('\n', line_start + 1);
-    body.replace(line_start, line_end - line_start, "\n" + key + " = " + value);
+    for (const auto& edit : edits) {
+        std::size_t group_start = body.find("[" + edit.group + "]");
+        EXPECT_NE(group_start, std::string::npos) << edit.group;
+        std::size_t line_start = body.find("\n" + edit.key + " = ", group_start);
+        EXPECT_NE(line_start, std::string::npos) << edit.group << "." << edit.key;
+        std::size_t line_end = body.find('\n', line_start + 1);
+        body.replace(line_start, line_end - line_start, "\n" + edit.key + " = " + edit.value);
+    }
 
-    auto folder = std::filesystem::temp_directory_path() / "ilkeep_template_limits";
-    std::filesystem::create_directories(folder);
-    auto path = folder / (name + ".toml");
+    auto path = folder.path() / (name + ".toml");
     std::ofstream(path) << body;
     return path.string();
+}
+
+// Limits
+
+struct Limit {
+    std::string group;
+    std::string key;
+    std::string at_limit;
+    std::string past_limit;
+};
+
+void PrintTo(const Limit& limit, std::ostream* out)
+{
+    *out << limit.group << "." << limit.key << " " << limit.at_limit << " | " << limit.past_limit;
 }
 
 class TemplateLimit : public ::testing::TestWithParam<Limit> {};
@@ -52,35 +65,97 @@ class TemplateLimit : public ::testing::TestWithParam<Limit> {};
 TEST_P(TemplateLimit, AcceptedAtLimitAndRefusedOneStepPast)
 {
     const Limit& limit = GetParam();
-    std::string stem = limit.group + "_" + limit.key;
+    TemporaryFolder folder;
 
-    std::string at = template_with(limit.group, limit.key, limit.at_limit, stem + "_at");
+    std::string at = template_with({{limit.group, limit.key, limit.at_limit}}, folder, "at");
     EXPECT_NO_THROW(read_template(at)) << limit.group << "." << limit.key << " = " << limit.at_limit;
 
-    std::string past = template_with(limit.group, limit.key, limit.past_limit, stem + "_past");
+    std::string past = template_with({{limit.group, limit.key, limit.past_limit}}, folder, "past");
     std::string message = runtime_error_of([&] { read_template(past); });
-    EXPECT_TRUE(names_all(message, {past, limit.named_key}));
+    EXPECT_TRUE(names_all(message, {past, limit.group + "." + limit.key}));
 }
 
 // Each limit follows from the rule that the reader checks; the values step by the 5 nm grid.
 INSTANTIATE_TEST_SUITE_P(
     Rules, TemplateLimit,
     ::testing::Values(
-        Limit{"rails", "width", "0.32", "0.33", "rails.width"},
-        Limit{"vdd_line", "width", "0.22", "0.225", "vdd_line.width"},
-        Limit{"devices", "nmos_top_max", "0.98", "0.985", "devices.nmos_top_max"},
-        Limit{"devices", "pmos_bottom_min", "1.60", "1.595", "devices.pmos_bottom_min"},
-        Limit{"devices", "pmos_top", "2.63", "2.635", "devices.pmos_top"},
-        Limit{"devices", "nmos_bottom", "0.30", "0.295", "devices.nmos_bottom"},
-        Limit{"islands", "top_max", "1.14", "1.145", "islands.top_max"},
-        Limit{"islands", "bottom_min", "0.31", "0.305", "islands.bottom_min"},
-        Limit{"taps", "pitch", "40.0", "40.01", "taps.pitch"}),
-    [](const ::testing::TestParamInfo<Limit>& info) { return info.param.group + "_" + info.param.key; });
+        Limit{"rails", "width", "0.32", "0.33"},
+        Limit{"vdd_line", "width", "0.22", "0.225"},
+        Limit{"vdd_line", "width", "0.20", "0.195"},
+        Limit{"devices", "nmos_top_max", "0.98", "0.985"},
+        Limit{"devices", "pmos_bottom_min", "1.60", "1.595"},
+        Limit{"devices", "pmos_top", "2.63", "2.635"},
+        Limit{"devices", "nmos_bottom", "0.30", "0.295"},
+        Limit{"islands", "top_max", "1.14", "1.145"},
+        Limit{"islands", "top_max", "1.14", "1.135"},
+        Limit{"islands", "bottom_min", "0.31", "0.305"},
+        Limit{"islands", "bottom_min", "0.31", "0.315"},
+        Limit{"vdd_line", "max_width", "0.22", "0.225"},
+        Limit{"vdd_line", "max_width", "0.22", "0.215"},
+        Limit{"taps", "pitch", "40.0", "40.01"},
+        Limit{"routing", "metal2_pitch", "0.005", "0"},
+        Limit{"site", "tracks", "7", "8"}),
+    [](const ::testing::TestParamInfo<Limit>& info) {
+        return info.param.group + "_" + info.param.key + "_" + std::to_string(info.index);
+    });
 
-TEST(TemplateLimit, VddLineBelowMetal2WidthIsRefused)
+// Values that the generator does not draw
+
+struct Refused {
+    std::string name;
+    std::vector<Edit> edits;
+    std::vector<std::string> words;
+};
+
+void PrintTo(const Refused& refused, std::ostream* out)
 {
-    std::string path = template_with("vdd_line", "width", "0.195", "vdd_line_narrow");
-    EXPECT_TRUE(names_all(runtime_error_of([&] { read_template(path); }), {path, "vdd_line.width"}));
+    *out << refused.name;
+}
+
+class TemplateValue : public ::testing::TestWithParam<Refused> {};
+
+TEST_P(TemplateValue, IsRefusedNamingFileAndKey)
+{
+    TemporaryFolder folder;
+    std::string path = template_with(GetParam().edits, folder, GetParam().name);
+    std::vector<std::string> words = GetParam().words;
+    words.insert(words.begin(), path);
+    EXPECT_TRUE(names_all(runtime_error_of([&] { read_template(path); }), words));
+}
+
+INSTANTIATE_TEST_SUITE_P(
+    Cases, TemplateValue,
+    ::testing::Values(
+        Refused{"vdd_line_on_metal3", {{"vdd_line", "layer", "\"Metal3\""}}, {"vdd_line.layer", "Metal2"}},
+        Refused{"nwell_on_vdd", {{"wells", "nwell_net", "\"VDD\""}}, {"wells.nwell_net", "VVDD"}},
+        Refused{"island_on_vvdd", {{"islands", "net", "\"VVDD\""}}, {"islands.net", "VDD"}},
+        Refused{"rails_on_metal2", {{"rails", "layer", "\"Metal2\""}}, {"rails.layer", "Metal1"}},
+        Refused{"pins_on_metal2", {{"pin_tracks", "layer", "\"Metal2\""}}, {"pin_tracks.layer", "Metal1"}},
+        Refused{"line_on_vvdd", {{"vdd_line", "net", "\"VVDD\""}}, {"vdd_line.net", "VDD"}},
+        Refused{"eight_tracks",
+                {{"site", "tracks", "8"},
+                 {"site", "height", "3.36"},
+                 {"rails", "vvdd_y", "3.36"},
+                 {"pin_tracks", "y", "[0.42, 0.84, 1.26, 1.68, 2.10, 2.52, 2.94]"},
+                 {"wells", "nwell_top", "3.36"},
+                 {"wells", "psd_top", "3.36"}},
+                {"site.tracks", "7"}},
+        Refused{"tracks_past_int", {{"site", "tracks", "4294967303"}}, {"site.tracks"}},
+        Refused{"tracks_as_text", {{"site", "tracks", "\"7\""}}, {"site.tracks", "whole number"}},
+        Refused{"width_not_finite", {{"site", "width", "inf"}}, {"site.width", "GDS coordinate range"}},
+        Refused{"width_past_gds", {{"site", "width", "2147483.65"}}, {"site.width", "GDS coordinate range"}},
+        Refused{"site_name_with_space", {{"site", "name", "\"ilkeep 7t\""}}, {"site.name"}},
+        Refused{"symmetry_unknown", {{"site", "symmetry", "\"Z\""}}, {"site.symmetry"}},
+        Refused{"tap_name_path", {{"taps", "cell", "\"../ilkeep_tap\""}}, {"taps.cell"}},
+        Refused{"negative_offset", {{"routing", "metal2_x_offset", "-0.24"}}, {"routing.metal2_x_offset"}}),
+    [](const ::testing::TestParamInfo<Refused>& info) { return info.param.name; });
+
+TEST(TemplateValue, GdsCoordinateLimitIsAccepted)
+{
+    TemporaryFolder folder;
+    std::string path = template_with({{"taps", "pitch", "2147483.645"}}, folder, "pitch_at_gds_limit");
+    std::string message = runtime_error_of([&] { read_template(path); });
+    EXPECT_TRUE(names_all(message, {path, "taps.pitch", "LU.b"}));
 }
 
 }  // namespace

@@ -66,5 +66,13 @@ INSTANTIATE_TEST_SUITE_P(
         Refusal{"vdd_line_too_wide.toml", {"vdd_line.width", "max_width"}}),
     [](const ::testing::TestParamInfo<Refusal>& info) { return info.param.file.substr(0, info.param.file.find('.')); });
 
+TEST(TemplateFile, MissingTemplateIsNamedWithoutALineNumber)
+{
+    std::string path = case_path("absent.toml");
+    std::string message = refusal_of(path);
+    EXPECT_TRUE(names_all(message, {path + ": cannot read"}));
+    EXPECT_EQ(message.find(path + ":0"), std::string::npos) << message;
+}
+
 }  // namespace
 }  // namespace ilkeep

@@ -1,11 +1,8 @@
-# Inverter, drive 1, with a variant
+# Inverter with a variant
 
 cell = "ilkeep_inv_1"
 family = "inverter"
 variant = "A"
-
-[options]
-drive = 1
 
 [devices.MN]
 width = 0.64

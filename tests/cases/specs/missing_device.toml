@@ -1,10 +1,7 @@
-# Inverter, drive 1, with no PMOS size
+# Inverter with no PMOS size
 
 cell = "ilkeep_inv_1"
 family = "inverter"
-
-[options]
-drive = 1
 
 [devices.MN]
 width = 0.64

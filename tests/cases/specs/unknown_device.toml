@@ -1,10 +1,7 @@
-# Inverter, drive 1, with a device the inverter lacks
+# Inverter with a device the inverter lacks
 
 cell = "ilkeep_inv_1"
 family = "inverter"
-
-[options]
-drive = 1
 
 [devices.MN]
 width = 0.64

@@ -1,10 +1,7 @@
-# Inverter, drive 1, with an unknown family
+# Inverter with an unknown family
 
 cell = "ilkeep_inv_1"
 family = "buffer"
-
-[options]
-drive = 1
 
 [devices.MN]
 width = 0.64

@@ -1,11 +1,8 @@
-# Inverter, drive 1, with an unknown top-level key
+# Inverter with an unknown top-level key
 
 cell = "ilkeep_inv_1"
 family = "inverter"
 library = "ilkeep"
-
-[options]
-drive = 1
 
 [devices.MN]
 width = 0.64

@@ -1,10 +1,7 @@
-# Inverter, drive 1, with an NMOS width off the 5 nm grid
+# Inverter with an NMOS width off the 5 nm grid
 
 cell = "ilkeep_inv_1"
 family = "inverter"
-
-[options]
-drive = 1
 
 [devices.MN]
 width = 0.642

@@ -1,11 +1,10 @@
-# Inverter with a key the spec reader does not know
+# Inverter with an NMOS width past the GDS coordinate range
 
-cell = "ilkeep_inv_unknown_key"
+cell = "ilkeep_inv_1"
 family = "inverter"
-colour = "blue"
 
 [devices.MN]
-width = 0.64
+width = 1e300
 length = 0.13
 fingers = 1
 

@@ -1,10 +1,10 @@
-# Inverter with an NMOS width off the 5 nm grid
+# Inverter with an infinite NMOS width
 
-cell = "ilkeep_inv_off_grid"
+cell = "ilkeep_inv_1"
 family = "inverter"
 
 [devices.MN]
-width = 0.642
+width = inf
 length = 0.13
 fingers = 1
 

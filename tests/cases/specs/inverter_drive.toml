@@ -1,13 +1,13 @@
-# Inverter, drive 1, with an NMOS wider than the NMOS band
+# Inverter with a drive option
 
 cell = "ilkeep_inv_1"
 family = "inverter"
 
 [options]
-drive = 1
+drive = 8
 
 [devices.MN]
-width = 0.70
+width = 0.64
 length = 0.13
 fingers = 1
 

@@ -1,0 +1,14 @@
+# Inverter of the same cell as the library's ilkeep_inv_1, with another NMOS
+
+cell = "ilkeep_inv_1"
+family = "inverter"
+
+[devices.MN]
+width = 0.50
+length = 0.13
+fingers = 1
+
+[devices.MP]
+width = 0.96
+length = 0.13
+fingers = 1

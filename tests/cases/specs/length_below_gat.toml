@@ -1,0 +1,14 @@
+# Inverter with an NMOS one grid step shorter than Gat.a
+
+cell = "ilkeep_inv_1"
+family = "inverter"
+
+[devices.MN]
+width = 0.64
+length = 0.125
+fingers = 1
+
+[devices.MP]
+width = 0.96
+length = 0.13
+fingers = 1
