@@ -143,6 +143,7 @@ INSTANTIATE_TEST_SUITE_P(
         Refused{"tracks_past_int", {{"site", "tracks", "4294967303"}}, {"site.tracks"}},
         Refused{"tracks_as_text", {{"site", "tracks", "\"7\""}}, {"site.tracks", "whole number"}},
         Refused{"width_not_finite", {{"site", "width", "inf"}}, {"site.width", "GDS coordinate range"}},
+        Refused{"width_not_a_number", {{"site", "width", "nan"}}, {"site.width", "GDS coordinate range"}},
         Refused{"width_past_gds", {{"site", "width", "2147483.65"}}, {"site.width", "GDS coordinate range"}},
         Refused{"site_name_with_space", {{"site", "name", "\"ilkeep 7t\""}}, {"site.name"}},
         Refused{"symmetry_unknown", {{"site", "symmetry", "\"Z\""}}, {"site.symmetry"}},
