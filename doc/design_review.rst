@@ -106,8 +106,8 @@ These four cases were found by reading the plan and the specification and were n
    * - SR1
      - Flipped rows share the VVDD rail, so the facing row's VVDD strip starts at the shared rail. A VDD island at the usual PMOS height lies within NW.b1 of that strip and shorts the always-on well to VVDD in a bank, although each cell is clean alone.
      - high
-     - The template records the island rule. An island lies between 0.31 um and 1.14 um, so a latch PMOS of up to 0.21 um fits in it, while the header needs a double-height or a different layout.
-     - drc and lvs checks of the flops and the header in facing rows, not built yet
+     - The template records the island band, which the generator derives from the strips of both facing rows. The first band, 0.31 to 1.14 um, was itself wrong, and DR16 and DR17 replace it.
+     - the template tests of DR16 and DR17, and the abutment of the flops and the header, not built yet
    * - SR2
      - An island cuts the row's VVDD strip. With two flops side by side between two taps, the strip piece between their islands carries PMOS of both flops but reaches no tap, so those bodies float. A single flop between taps passes.
      - high
@@ -123,3 +123,57 @@ These four cases were found by reading the plan and the specification and were n
      - high
      - The width is given once, in the measured PL fall arc, and the generated clock in the SDC carries no edge shift.
      - PL edge times that OpenSTA reports at one flop pin, compared with an ngspice run, not built yet
+
+Review of the cell layout and the template
+------------------------------------------
+
+The cell layout of the plan and the template were reviewed again after the inverter and the tap were built. The review routed a probe block of 216 inverters with OpenROAD and checked it with the kit's KLayout deck. DR16 and DR17 changed the template, so the inverter and the tap were drawn again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR16
+     - The row below is mirrored about VSS, so its VVDD strip ends 1.29 um under the rail. An island that starts 0.31 um above the rail stands 1.60 um from that strip against NW.b1 (1.8 um), so a block fails DRC wherever a flop or a header sits above a cell with a strip.
+     - high
+     - Islands start at 0.51 um. The generator derives the island band from the strips of the rows below and above and refuses a template whose band disagrees.
+     - ``tests/unit/template_limits_test.cpp``, which accepts the band of the template and refuses its edges one grid step further out, and checks that the island keeps NW.b1 to both facing strips. The abutment of the flops and the header is not built yet
+   * - DR17
+     - With the strip reaching the VVDD edge, the facing row's strip starts at 2.94 um, so an island ends at 1.14 um. The band from 0.51 to 1.14 um leaves 0.01 um for a PMOS after NW.c on both sides, while a contacted PMOS needs 0.30 um of Activ.
+     - high
+     - The strip ends at 2.63 um, so the strips of two rows that share a VVDD rail stand NW.b apart and islands reach 1.45 um, which holds a contacted PMOS of 0.32 um. The PMOS band shrinks from 1.03 to 0.72 um, and ilkeep_inv_1 is drawn again with a 0.72 um PMOS.
+     - ``tests/unit/template_limits_test.cpp`` (facing strips keep NW.b, the island band holds a contacted PMOS, each refused one grid step past its limit), and drc, abutment and lvs of ilkeep_inv_1 and ilkeep_tap. The drc and lvs of the flops and the header are not built yet
+   * - DR18
+     - The flop width of 23 sites in the first plan is below what the PMOS row alone needs, about 11.2 um with the strip cut and its NW.b1 margins, before the island.
+     - medium
+     - The estimate is 28 to 30 sites, 0.62 to 0.67 of the kit flop. The area goal of 47.6 um2 stays, and 38 um2 needs two bits that share one island.
+     - the area goals of both flops, not built yet
+   * - DR19
+     - At the uncontacted pitch of L + 0.18 um, a gate beside a Metal1 strap that crosses the gap between the bands cannot take a contact, because its Metal1 comes 0.095 um from the strap. Two poly pads on neighbouring tracks in one column are 0.12 um apart against Gat.b.
+     - medium
+     - The cell drawer computes each pitch from the rules, about 0.48 um where a gate contact sits beside such a strap, and gate contacts may sit off the pin tracks.
+     - drc of every cell drawn from a plan and the drawer's refusal tests, not built yet
+   * - DR20
+     - Fixed gate pitches hold only for L = 0.13 um. A 0.20 um latch PMOS on a 0.51 um pitch leaves 0.31 um for a contact that needs 0.38 um, and a column with unequal NMOS and PMOS lengths cannot share one rectangular gate.
+     - low
+     - The pitch is L + 0.38 um where contacted and L + 0.18 um where not, for each column, and unequal lengths split the poly.
+     - drc of the flops at the lengths of the sizing study, not built yet
+   * - DR21
+     - The platform's track file gives Metal1 a 0.48 um pitch and Metal2 0.42 um, the reverse of the technology LEF, so Via1 pads land off the site centres and three M1.b errors remain at cell sides after 64 router passes.
+     - medium
+     - The block's tracks come from the template, Metal1 at 0.42 um and Metal2 at 0.48 um offset by 0.24 um.
+     - routed, not built yet
+   * - DR22
+     - The tap had no pSD over its width of the strip. When tapcell placed a tap one tap width from a tap of the row that shares its VVDD rail, the two pSD cuts met corner to corner (pSD.a, pSD.b).
+     - medium
+     - The tap cuts the pSD strip only around its well tie and keeps a piece of at least pSD.a at each side, so the cut stays inside the cell and taps of rows that share either rail abut at any offset.
+     - abutment of ilkeep_tap in the sign-off, and ``tests/python/test_views.py``, which checks that the cut reaches neither side. The tap probe of the template repair, run once outside CI, placed two rows facing a middle row across each rail with the taps offset by -4 to +4 sites and found no violation in the kit's deck, while the earlier tap gave two pSD.a and two pSD.b errors at one tap width. The routed check is not built yet
+   * - DR23
+     - Gaps left in the rows break NW.a, NW.b, NW.b1, pSD.a, LU.a and the VDD line, with 31 to 103 errors of each in the probe block.
+     - medium
+     - Every gap is filled with ilkeep_fill_1 and ilkeep_fill_2, and the block's script joins the VDD lines to Metal4 straps, since pdn draws no shape on them.
+     - routed, not built yet

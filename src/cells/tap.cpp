@@ -15,7 +15,8 @@ std::unique_ptr<geometry::Cell> build_tap(const Circuit& circuit, const RowTempl
 {
     auto cell = std::make_unique<geometry::Cell>(circuit.cell);
     Coord tie_width = rules::Cnt_a + 2 * rules::Cnt_c;
-    Coord width = round_up(tie_width + 2 * row.side_activ, row.site_width);
+    Coord cut_width = tie_width + 2 * rules::pSD_d;
+    Coord width = round_up(std::max(tie_width + 2 * row.side_activ, cut_width + 2 * rules::pSD_a), row.site_width);
     Coord tie_left = (width - tie_width) / 2 / rules::grid_nm * rules::grid_nm;
     draw_frame(*cell, row, width, false);
 
@@ -34,6 +35,13 @@ std::unique_ptr<geometry::Cell> build_tap(const Circuit& circuit, const RowTempl
 
     // Draw the well tie below the VVDD rail
     Rect ntap{tie_left, row.nwell_bottom + rules::NW_e, tie_left + tie_width, row.nwell_top - rules::NW_e};
+
+    // Cut the pSD strip around the well tie and keep a piece of pSD.a at each side.
+    // The cut then never reaches a side, so taps abut each other and any cell at every offset.
+    Coord cut_left = ntap.x0 - rules::pSD_d;
+    Coord cut_right = ntap.x1 + rules::pSD_d;
+    cell->add(layers::psd(), {0, row.psd_bottom, cut_left, row.psd_top});
+    cell->add(layers::psd(), {cut_right, row.psd_bottom, width, row.psd_top});
     Rect vvdd = devices::draw_tie(*cell, ntap);
     vvdd.y1 = row.vvdd_y;
     cell->add(layers::metal1(), vvdd, "VVDD", true);

@@ -183,7 +183,6 @@ RowTemplate read_template(const std::string& path)
 
     const auto& islands = reader.group("islands");
     reader.fixed_text(islands, "islands", "net", "VDD");
-    row.island_gap = reader.length(islands, "islands", "gap");
     row.island_top_max = reader.length(islands, "islands", "top_max", true);
     row.island_bottom_min = reader.length(islands, "islands", "bottom_min", true);
 
@@ -219,8 +218,10 @@ RowTemplate read_template(const std::string& path)
         on_track = on_track || track == row.vdd_line_y;
     if (!on_track)
         reader.fail("vdd_line.y", "must lie on a pin track");
-    if (row.nwell_bottom != row.psd_bottom || row.nwell_top != row.height || row.psd_top != row.height)
-        reader.fail("wells", "NWell and pSD must share the bottom edge and end at the cell top");
+    if (row.nwell_bottom != row.psd_bottom || row.nwell_top != row.psd_top)
+        reader.fail("wells", "NWell and pSD strips must share both edges");
+    if (2 * (row.height - row.nwell_top) < rules::NW_b)
+        reader.fail("wells.nwell_top", "breaks NW.b to the strip of the row that shares the VVDD rail");
     if (row.nmos_top_max > row.nwell_bottom - rules::NW_d)
         reader.fail("devices.nmos_top_max", "breaks NW.d");
     if (row.pmos_bottom_min < row.nwell_bottom + rules::NW_c)
@@ -230,15 +231,22 @@ RowTemplate read_template(const std::string& path)
     if (row.nmos_bottom < rules::pSD_j)
         reader.fail("devices.nmos_bottom", "breaks pSD.j to a tap in the facing row");
 
-    // Check the island band against NW.b1 and NW.b
-    if (row.island_gap != rules::NW_b1)
-        reader.fail("islands.gap", "must equal NW.b1");
-    if (row.island_top_max != row.height - rules::NW_b1)
-        reader.fail("islands.top_max", "must be " + geometry::um_text(row.height - rules::NW_b1) +
-                                           " um, NW.b1 below the facing row's strip");
-    if (row.island_bottom_min != rules::NW_b / 2)
-        reader.fail("islands.bottom_min", "must be " + geometry::um_text(rules::NW_b / 2) +
-                                              " um, half of NW.b above the VSS rail");
+    // Derive the island band from the strips of the mirrored rows below and above
+    Coord island_bottom = rules::NW_b1 - row.nwell_bottom;
+    Coord island_top = 2 * row.height - row.nwell_top - rules::NW_b1;
+    if (row.island_bottom_min != island_bottom)
+        reader.fail("islands.bottom_min", "must be " + geometry::um_text(island_bottom) +
+                                              " um, NW.b1 above the strip of the row below");
+    if (row.island_top_max != island_top)
+        reader.fail("islands.top_max", "must be " + geometry::um_text(island_top) +
+                                           " um, NW.b1 below the strip of the row above");
+    if (2 * row.island_bottom_min < rules::NW_b)
+        reader.fail("islands.bottom_min", "breaks NW.b to the islands of the row below");
+    Coord contacted = rules::Cnt_a + 2 * rules::Cnt_c + 2 * rules::NW_c;
+    if (row.island_top_max - row.island_bottom_min < contacted)
+        reader.fail("islands", "the band from " + geometry::um_text(row.island_bottom_min) + " to " +
+                                   geometry::um_text(row.island_top_max) +
+                                   " um holds no contacted PMOS (Cnt.a, twice Cnt.c and twice NW.c)");
     if (row.tap_pitch / 2 > rules::LU_b)
         reader.fail("taps.pitch", "leaves cells more than LU.b from a tap");
     return row;

@@ -44,7 +44,6 @@ struct RowTemplate {
     Coord side_poly = 0;
     Coord side_metal1 = 0;
 
-    Coord island_gap = 0;
     Coord island_top_max = 0;
     Coord island_bottom_min = 0;
 

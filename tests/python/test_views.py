@@ -158,9 +158,13 @@ def check_layout(layout: Layout, cell: str, psd_strip: bool, template: dict, por
         print(f"{cell}: pSD strip {(0, psd_bottom, width, psd_top)}")
         assert (0, psd_bottom, width, psd_top) in psd
     else:
-        in_strip = [rect for rect in psd if rect[3] > psd_bottom and rect[1] < psd_top]
+        in_strip = sorted(rect for rect in psd if rect[3] > psd_bottom and rect[1] < psd_top)
         print(f"{cell}: pSD inside the strip band: {in_strip}")
-        assert in_strip == []
+        assert len(in_strip) == 2, f"{cell}: the strip band holds {len(in_strip)} pSD shapes, not one each side of a cut"
+        left, right = in_strip
+        assert (left[1], left[3]) == (psd_bottom, psd_top) and (right[1], right[3]) == (psd_bottom, psd_top)
+        assert left[0] == 0 and right[2] == width, f"{cell}: the pSD strip does not reach both sides"
+        assert 0 < left[2] < right[0] < width, f"{cell}: the pSD cut from {left[2]} to {right[0]} nm is not inside the cell"
 
     # Port labels
     for label_layer, x, y, text in layout.labels:

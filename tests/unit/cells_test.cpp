@@ -130,9 +130,9 @@ TEST(Cells, PmosAtBandBottomIsAcceptedAndOneStepPastIsRefused)
     RowTemplate row = real_row();
     TemporaryFolder folder;
     Coord band = row.pmos_top - row.pmos_bottom_min;
-    ASSERT_EQ(band, 1030);
-    EXPECT_NO_THROW(cell_of(inverter_with_pmos_width("1.03", folder), row));
-    std::string past = inverter_with_pmos_width("1.035", folder);
+    ASSERT_EQ(band, 720);
+    EXPECT_NO_THROW(cell_of(inverter_with_pmos_width("0.72", folder), row));
+    std::string past = inverter_with_pmos_width("0.725", folder);
     EXPECT_TRUE(names_all(runtime_error_of([&] { cell_of(past, row); }), {past, "devices.MP.width"}));
 }
 

@@ -41,8 +41,8 @@ TEST(Spec, InverterReadsAndBuildsBothDevices)
     const Device& pmos = circuit.device("MP");
     EXPECT_FALSE(nmos.pmos());
     EXPECT_TRUE(pmos.pmos());
-    EXPECT_EQ(nmos.width, 640);
-    EXPECT_EQ(pmos.width, 960);
+    EXPECT_EQ(nmos.width, 480);
+    EXPECT_EQ(pmos.width, 720);
     EXPECT_EQ(nmos.length, 130);
     EXPECT_EQ(nmos.gate, "A");
     EXPECT_EQ(pmos.source, "VVDD");

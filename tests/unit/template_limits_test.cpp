@@ -8,6 +8,7 @@
 #include <gtest/gtest.h>
 
 #include "support.hpp"
+#include "rules/sg13g2_rules.hpp"
 #include "template/template.hpp"
 
 namespace ilkeep {
@@ -84,12 +85,12 @@ INSTANTIATE_TEST_SUITE_P(
         Limit{"vdd_line", "width", "0.20", "0.195"},
         Limit{"devices", "nmos_top_max", "0.98", "0.985"},
         Limit{"devices", "pmos_bottom_min", "1.60", "1.595"},
-        Limit{"devices", "pmos_top", "2.63", "2.635"},
+        Limit{"devices", "pmos_top", "2.32", "2.325"},
         Limit{"devices", "nmos_bottom", "0.30", "0.295"},
-        Limit{"islands", "top_max", "1.14", "1.145"},
-        Limit{"islands", "top_max", "1.14", "1.135"},
-        Limit{"islands", "bottom_min", "0.31", "0.305"},
-        Limit{"islands", "bottom_min", "0.31", "0.315"},
+        Limit{"islands", "top_max", "1.45", "1.455"},
+        Limit{"islands", "top_max", "1.45", "1.445"},
+        Limit{"islands", "bottom_min", "0.51", "0.505"},
+        Limit{"islands", "bottom_min", "0.51", "0.515"},
         Limit{"vdd_line", "max_width", "0.22", "0.225"},
         Limit{"vdd_line", "max_width", "0.22", "0.215"},
         Limit{"taps", "pitch", "40.0", "40.01"},
@@ -98,6 +99,79 @@ INSTANTIATE_TEST_SUITE_P(
     [](const ::testing::TestParamInfo<Limit>& info) {
         return info.param.group + "_" + info.param.key + "_" + std::to_string(info.index);
     });
+
+// Strips and island band
+
+struct Band {
+    std::string name;
+    std::vector<Edit> at_limit;
+    std::vector<Edit> past_limit;
+    std::vector<std::string> words;
+};
+
+void PrintTo(const Band& band, std::ostream* out)
+{
+    *out << band.name;
+}
+
+class TemplateBand : public ::testing::TestWithParam<Band> {};
+
+TEST_P(TemplateBand, AcceptedAtLimitAndRefusedOneStepPast)
+{
+    const Band& band = GetParam();
+    TemporaryFolder folder;
+
+    std::string at = template_with(band.at_limit, folder, "at");
+    EXPECT_NO_THROW(read_template(at)) << band.name;
+
+    std::string past = template_with(band.past_limit, folder, "past");
+    std::vector<std::string> words = band.words;
+    words.insert(words.begin(), past);
+    EXPECT_TRUE(names_all(runtime_error_of([&] { read_template(past); }), words));
+}
+
+// Each case moves the strip edges with the keys that follow from them, so that only the named limit is reached.
+INSTANTIATE_TEST_SUITE_P(
+    Rules, TemplateBand,
+    ::testing::Values(
+        Band{"facing_strips_keep_nw_b",
+             {{"wells", "nwell_top", "2.63"}, {"wells", "psd_top", "2.63"}},
+             {{"wells", "nwell_top", "2.635"}, {"wells", "psd_top", "2.635"}, {"islands", "top_max", "1.445"}},
+             {"wells.nwell_top", "NW.b"}},
+        Band{"island_holds_contacted_pmos",
+             {{"wells", "nwell_bottom", "1.27"},
+              {"wells", "psd_bottom", "1.27"},
+              {"devices", "nmos_top_max", "0.95"},
+              {"islands", "bottom_min", "0.53"}},
+             {{"wells", "nwell_bottom", "1.265"},
+              {"wells", "psd_bottom", "1.265"},
+              {"devices", "nmos_top_max", "0.95"},
+              {"islands", "bottom_min", "0.535"}},
+             {"islands", "Cnt.a", "NW.c"}},
+        Band{"islands_across_vss_keep_nw_b",
+             {{"wells", "nwell_bottom", "1.49"},
+              {"wells", "psd_bottom", "1.49"},
+              {"devices", "pmos_bottom_min", "1.80"},
+              {"islands", "bottom_min", "0.31"}},
+             {{"wells", "nwell_bottom", "1.495"},
+              {"wells", "psd_bottom", "1.495"},
+              {"devices", "pmos_bottom_min", "1.805"},
+              {"islands", "bottom_min", "0.305"}},
+             {"islands.bottom_min", "NW.b"}}),
+    [](const ::testing::TestParamInfo<Band>& info) { return info.param.name; });
+
+TEST(TemplateBand, RealIslandKeepsNwB1ToBothFacingStrips)
+{
+    RowTemplate row = read_template(source_path("template/ilkeep_7t.toml"));
+    Coord strip_below_top = -row.nwell_bottom;
+    Coord strip_above_bottom = 2 * row.height - row.nwell_top;
+    EXPECT_EQ(row.island_bottom_min, 510);
+    EXPECT_EQ(row.island_top_max, 1450);
+    EXPECT_EQ(row.island_bottom_min - strip_below_top, rules::NW_b1);
+    EXPECT_EQ(strip_above_bottom - row.island_top_max, rules::NW_b1);
+    EXPECT_EQ(strip_above_bottom - row.nwell_top, rules::NW_b);
+    EXPECT_GE(row.island_top_max - row.island_bottom_min - 2 * rules::NW_c, rules::Cnt_a + 2 * rules::Cnt_c);
+}
 
 // Values that the generator does not draw
 
@@ -137,8 +211,7 @@ INSTANTIATE_TEST_SUITE_P(
                  {"site", "height", "3.36"},
                  {"rails", "vvdd_y", "3.36"},
                  {"pin_tracks", "y", "[0.42, 0.84, 1.26, 1.68, 2.10, 2.52, 2.94]"},
-                 {"wells", "nwell_top", "3.36"},
-                 {"wells", "psd_top", "3.36"}},
+                 {"islands", "top_max", "2.29"}},
                 {"site.tracks", "7"}},
         Refused{"tracks_past_int", {{"site", "tracks", "4294967303"}}, {"site.tracks"}},
         Refused{"tracks_as_text", {{"site", "tracks", "\"7\""}}, {"site.tracks", "whole number"}},

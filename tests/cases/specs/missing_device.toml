@@ -4,6 +4,6 @@ cell = "ilkeep_inv_1"
 family = "inverter"
 
 [devices.MN]
-width = 0.64
+width = 0.48
 length = 0.13
 fingers = 1

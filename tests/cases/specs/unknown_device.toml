@@ -4,12 +4,12 @@ cell = "ilkeep_inv_1"
 family = "inverter"
 
 [devices.MN]
-width = 0.64
+width = 0.48
 length = 0.13
 fingers = 1
 
 [devices.MP]
-width = 0.96
+width = 0.72
 length = 0.13
 fingers = 1
 

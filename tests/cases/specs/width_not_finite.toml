@@ -9,6 +9,6 @@ length = 0.13
 fingers = 1
 
 [devices.MP]
-width = 0.96
+width = 0.72
 length = 0.13
 fingers = 1

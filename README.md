@@ -11,7 +11,7 @@ This release draws the cells below, with the sizes of the LEF that `make` writes
 | Cell | Function | Size (um) |
 |---|---|---|
 | ilkeep_inv_1 | Y = !A | 1.44 x 2.94 |
-| ilkeep_tap | ties the NWell strip to VVDD and the substrate to VSS | 0.96 x 2.94 |
+| ilkeep_tap | ties the NWell strip to VVDD and the substrate to VSS | 1.44 x 2.94 |
 
 The two retention flops, `ilkeep_rsdpffa_1` (variant A) and `ilkeep_rsdpffb_1` (variant B, whose reset path has no retention device P3), have a schematic and a Verilog model but no layout yet, so `make` writes their CDL and Verilog and no GDS or LEF. Their specs give the `variant` and the options `scan` and `clear`, each 0 or 1. `doc/flop_study.rst` gives their circuit, their sizes and the runs behind them.
 
@@ -23,7 +23,7 @@ Every cell has the supply pins below.
 | VVDD | Metal1 rail at y = 2.94 um | switched supply, which also biases the NWell strip |
 | VDD | Metal2 line at y = 1.68 um | always-on supply, joined by abutment |
 
-Cells are tapless. Place `ilkeep_tap` in every row at most 36 um apart, so that every device lies within LU.b of a substrate tie.
+Cells are tapless. Place `ilkeep_tap` in every row at most 36 um apart, so that every device lies within LU.b of a substrate tie. The tap cuts the pSD strip only inside its own width, so the taps of neighbouring rows may stand at any offset to each other.
 
 ## Building
 
