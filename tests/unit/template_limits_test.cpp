@@ -202,6 +202,8 @@ INSTANTIATE_TEST_SUITE_P(
     ::testing::Values(
         Refused{"vdd_line_on_metal3", {{"vdd_line", "layer", "\"Metal3\""}}, {"vdd_line.layer", "Metal2"}},
         Refused{"nwell_on_vdd", {{"wells", "nwell_net", "\"VDD\""}}, {"wells.nwell_net", "VVDD"}},
+        Refused{"psd_strip_lower", {{"wells", "psd_top", "2.625"}}, {"wells", "share both edges"}},
+        Refused{"psd_strip_higher", {{"wells", "psd_bottom", "1.295"}}, {"wells", "share both edges"}},
         Refused{"island_on_vvdd", {{"islands", "net", "\"VVDD\""}}, {"islands.net", "VDD"}},
         Refused{"rails_on_metal2", {{"rails", "layer", "\"Metal2\""}}, {"rails.layer", "Metal1"}},
         Refused{"pins_on_metal2", {{"pin_tracks", "layer", "\"Metal2\""}}, {"pin_tracks.layer", "Metal1"}},
