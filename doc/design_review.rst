@@ -127,7 +127,7 @@ These four cases were found by reading the plan and the specification and were n
 Review of the cell layout and the template
 ------------------------------------------
 
-The cell layout of the plan and the template were reviewed again after the inverter and the tap were built. The review routed a probe block of 216 inverters with OpenROAD and checked it with the kit's KLayout deck. DR16 and DR17 changed the template, so the inverter and the tap were drawn again.
+A further design review read the plan's cell layout and the template after the inverter and the tap were built. It routed a probe block of 216 inverters with OpenROAD and checked it with the kit's KLayout deck. DR16 and DR17 changed the template, so the inverter and the tap were drawn again.
 
 .. list-table::
    :header-rows: 1
