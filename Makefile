@@ -14,9 +14,9 @@ ILKEEP := $(GENERATOR_BUILD)/ilkeep
 SIGNOFF_CONFIG := signoff/ilkeep.toml
 TIMED := tools/timed.sh
 
-.PHONY: all deps generator draw extract cells views unit-tests python-tests signoff check clean
+.PHONY: all deps generator draw extract characterise cells views libs unit-tests python-tests signoff check clean
 
-all: deps draw extract
+all: deps draw extract characterise
 
 deps:
 	$(TIMED) install tools/install_deps.sh
@@ -24,13 +24,20 @@ deps:
 generator:
 	$(TIMED) generator bash -c 'cmake -S . -B $(GENERATOR_BUILD) -DCMAKE_BUILD_TYPE=Release && cmake --build $(GENERATOR_BUILD) -j $(JOBS)'
 
+# Take the Verilog delays and the datasheets from the committed Liberty, which the sign-off holds to the rebuilt one
 draw: generator
 	$(TIMED) draw $(ILKEEP) --template $(TEMPLATE) --out $(BUILD) $(SPECS)
+	$(TIMED) specify python3 -m char.specify $(BUILD)/verilog/*.v
+	$(TIMED) datasheets python3 -m char.datasheet --out $(BUILD)/datasheets
 
 # List the drawn cells at recipe time, because cells without a layout get no GDS from draw
+DRAWN = $$(for cell in $(CELLS); do if [ -f $(BUILD)/gds/$$cell.gds ]; then echo $$cell; fi; done)
+
 extract: draw
-	drawn=$$(for cell in $(CELLS); do if [ -f $(BUILD)/gds/$$cell.gds ]; then echo $$cell; fi; done); \
-	$(TIMED) extract signoff extract $(SIGNOFF_CONFIG) $$drawn
+	$(TIMED) extract signoff extract $(SIGNOFF_CONFIG) $(DRAWN)
+
+characterise: extract
+	$(TIMED) characterise python3 -m char --build $(BUILD) $(DRAWN)
 
 # Configure a fresh generator folder, because a copied one rebuilds the sources it was made from.
 cells:
@@ -42,11 +49,19 @@ views: draw
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/cdl/*.cdl cdl/
 	cp $(BUILD)/verilog/*.v verilog/
+	mkdir -p doc/datasheets
+	cp $(BUILD)/datasheets/*.md doc/datasheets/
+
+# Copy the rebuilt Liberty over the committed files, then the views that follow from it
+libs: characterise
+	mkdir -p lib
+	cp $(BUILD)/lib/*.lib lib/
+	$(MAKE) views
 
 unit-tests: generator
 	$(TIMED) unit-tests bash -c 'cd $(GENERATOR_BUILD) && ctest --output-on-failure'
 
-python-tests: draw
+python-tests: characterise
 	$(TIMED) python-tests env ILKEEP_BIN=$(ILKEEP) $(PYTHON_ENV)/bin/python -m pytest -q tests/python
 
 # Fail on FAIL or ERROR, and on a run that ends without a verdict

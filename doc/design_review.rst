@@ -53,7 +53,7 @@ Findings
      - Characterisation with 4 x 4 constraint grids and 10 to 12 bisection steps takes about 130 CPU-minutes, or about 107 minutes of CI on 2 cores. Fault builds through ``make`` would characterise again, and a copied CMake build folder rebuilds the original source.
      - high
      - Delay tables are 5 x 5 and constraint tables 3 x 3, one ngspice process sweeps each table, and bisection starts from the neighbouring point. The budget is 30 CPU-minutes and 60 minutes of CI on 2 cores, with each stage's time printed. Every fault builds with ``make cells`` in a fresh build folder.
-     - stage times that CI prints on every change, with the characterisation stage and the faults not built yet
+     - stage times that CI prints on every change, the characterise stage included. Only the inverter and the tap are characterised so far, and the projection for the flops is over budget (Characterisation, Cost)
    * - DR9
      - Sixteen flops capturing at once droop VVDD by 0.40 V behind one header and 0.13 V behind eight, while each header off draws 176 pA at tt and 1.6 nA at slow_hot from VDD. A leakage figure for the flop alone hides the header's share.
      - medium
@@ -68,7 +68,7 @@ Findings
      - The sign-off simulates neither RETN recovery and removal to PL nor a min_pulse_width given as an attribute. A fixed bisection whose ends do not straddle returns an end point without any error.
      - medium
      - min_pulse_width is written as a timing group, the project checks RETN recovery and removal itself, and a bisection stops with an error unless its ends straddle pass and fail.
-     - the characteriser's own tests, not built yet
+     - the characteriser's own tests cover its delay, slew, energy and leakage measurements. Its constraint bisection, min_pulse_width and RETN recovery and removal come with the flops' Liberty, not built yet
    * - DR12
      - The chain accepts even a 3 ns pulse at tt, so bounding the pulse by what the chain accepts limits nothing, and every Q path inherits the pulse width as hold time.
      - low

@@ -18,5 +18,10 @@ module ilkeep_inv_1 (
 `else
     assign Y = ~A;
 `endif
+
+    specify
+        // ilkeep_tt_1p20V_25C.lib at 0.04 ns slew and 0.005 pF load, written by char/specify.py
+        (A => Y) = (0.048, 0.044);
+    endspecify
 endmodule
 `endcelldefine

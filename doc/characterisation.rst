@@ -1,0 +1,86 @@
+Characterisation
+================
+
+The library's Liberty files are built by the project's own characteriser, ``char``, from ngspice runs on the netlists that ``signoff extract`` writes. Every drawn cell is characterised at each corner of the sign-off configuration, and the sign-off then simulates the same netlists again to hold the tables to ngspice. You run it through ``make``, which calls it in the characterise stage after extraction.
+
+Running it
+----------
+
+``make`` characterises every drawn cell into ``build/lib``. ``make libs`` does the same and then copies the files over the committed ones in ``lib/``, together with the Verilog models and datasheets that follow from them. You can also call it directly from the project's root.
+
+::
+
+   python3 -m char --build build ilkeep_inv_1 ilkeep_tap
+
+It reads each cell's pins from its CDL, its function from the assigns of its Verilog model, its size from its LEF and its extracted netlist from ``build/extracted``. The corners, with their supply, temperature, model sections and file names, come from the locked limits that ``signoff/ilkeep.toml`` includes. It writes both corners' files or neither, and it exits 1 with a message that names the file when a view is missing or garbled, when a simulation prints an error, or when a measurement cannot be made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Models
+     - Supply
+     - Temperature
+     - File
+   * - tt
+     - mos_tt, res_typ, cap_typ
+     - 1.20 V
+     - 25 C
+     - lib/ilkeep_tt_1p20V_25C.lib
+   * - slow_hot
+     - mos_ss, res_wcs, cap_wcs
+     - 1.08 V
+     - 125 C
+     - lib/ilkeep_ss_1p08V_125C.lib
+
+Simulation
+----------
+
+Each table is one ngspice process that runs the kit's ``.spiceinit`` with one thread and sweeps the 25 points of the table in a ``.control`` loop, so that the models load once. Every process has its own run folder under ``build/char``, and the pool has as many workers as the machine has cores. The input is a straight ramp whose 20 to 80% time is the table's slew, which is the driver that the sign-off assumes. Each point has a rising and a falling input edge, each followed by a settling window of 1.5 ns plus 60 ns per pF of load, and the output must lie within 1% of its rail at the end of the window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - How it is measured
+   * - Delay
+     - from the input's 50% crossing to the output's, in the edge's window
+   * - Slew
+     - the output's 20 to 80% time
+   * - Internal energy
+     - energy from the supplies over the window, less the leakage at the window's end and, for a rising output, the load's C V\ :sup:`2`
+   * - Pin capacitance
+     - charge that the input driver delivers over an edge, divided by the swing, at 150 ps slew and 1 fF load
+   * - Leakage
+     - power that the supplies and the input drivers deliver at an operating point, for every input state
+
+A cell with side inputs gets a table for each side state that lets the arc through, and the Liberty takes the greatest value at each point, so a delay is that of the slowest side state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table index
+     - Values
+   * - input slew (ns)
+     - 0.01, 0.04, 0.15, 0.5, 1.5
+   * - output load (pF)
+     - 0.001, 0.005, 0.02, 0.06, 0.15
+
+The units and thresholds are the kit's: delays from 50% to 50%, slews from 20% to 80%, times in ns, capacitance in pF, energy in pJ and leakage in pW. Each cell declares VDD, VVDD and VSS as ``pg_pin`` groups.
+
+Verilog and datasheets
+----------------------
+
+The draw stage completes each Verilog model from the committed typical Liberty with ``char/specify.py``, which writes the delay of each arc at the second slew and the second load of its table (0.04 ns and 0.005 pF). It also writes one datasheet per cell with ``char/datasheet.py`` from both committed Liberty files and the template. Because both come from the committed Liberty, a rebuild gives the same bytes, and the sign-off's rebuilt check holds the committed Liberty to the rebuilt one within 1%.
+
+Cost
+----
+
+In the characterise stage of a ``make check`` on an 8-core machine, the inverter and the tap took 6 simulations, 6.4 s of wall time and 9.5 s of ngspice CPU time at both corners. Each of the inverter's two tables took about 5 s, and each leakage run about 0.1 s.
+
+A transient of the schematic flop (ilkeep_rsdpffa_1) over 5 ns at a 1 ps step takes 1.5 s of CPU time at tt, measured over ten runs in one ngspice process. At that rate the flops' first Liberty, with about 9 delay arcs of 25 points and 11 constraint tables of 9 points each found in 10 bisection steps, would take about 120 CPU-minutes for both flops at both corners, and more on the extracted netlists, against a budget of 30. The flop characterisation therefore has to shorten its transients, lengthen its time step where the edges allow it, and start each bisection from its neighbour with fewer steps.
+
+Checks
+------
+
+The sign-off simulates every table again at one grid point and at its sharpest bends, and compares capacitance, leakage and energy. The characteriser's own tests in ``tests/python`` hold its measurements to cases just past each threshold, its worst-value picks to unequal values in both orders, and its readers to missing and garbled inputs. Two figures are also compared with a second measurement. The rise delay at 150 ps and 20 fF is compared with a plain ngspice ``.meas`` in a deck of the study runner, within 2%, and the input capacitance is compared with the gate oxide capacitance of both gates plus the extracted wiring of the pin. The input capacitance comes to about 0.72 of that hand figure, because each channel exists over only part of the swing, and the test accepts 0.55 to 1.1.

@@ -2,7 +2,7 @@
 
 ilkeep generates state-retention standard cells for the IHP SG13G2 kit. A cell keeps its state on an always-on latch while the virtual supply (VVDD) of its block is off, and one active-low pin (RETN) controls retention. The core cell is the single-control retention pulsed flop of the paper "Area and Power-Delay Efficient State Retention Pulse-triggered Flip-flops with Scan and Reset Capabilities" (K. Shi).
 
-You give the generator a cell spec and it draws the layout and writes the schematic, the abstract and the Verilog model. Every cell sits in one 7-track template of 2.94 um, described in `template/ilkeep_7t.toml`.
+You give the generator a cell spec and it draws the layout and writes the schematic, the abstract and the Verilog model. The project's characteriser then builds the Liberty files from ngspice runs on the extracted cells. Every cell sits in one 7-track template of 2.94 um, described in `template/ilkeep_7t.toml`.
 
 ## Cells
 
@@ -13,7 +13,7 @@ This release draws the cells below, with the sizes of the LEF that `make` writes
 | ilkeep_inv_1 | Y = !A | 1.44 x 2.94 |
 | ilkeep_tap | ties the NWell strip to VVDD and the substrate to VSS | 1.44 x 2.94 |
 
-The two retention flops, `ilkeep_rsdpffa_1` (variant A) and `ilkeep_rsdpffb_1` (variant B, whose reset path has no retention device P3), have a schematic and a Verilog model but no layout yet, so `make` writes their CDL and Verilog and no GDS or LEF. Their specs give the `variant` and the options `scan` and `clear`, each 0 or 1. `doc/flop_study.rst` gives their circuit, their sizes and the runs behind them.
+Both cells have Liberty at tt and slow_hot and a datasheet in `doc/datasheets`. The two retention flops, `ilkeep_rsdpffa_1` (variant A) and `ilkeep_rsdpffb_1` (variant B, whose reset path has no retention device P3), have a schematic and a Verilog model but no layout yet, so `make` writes their CDL and Verilog and no GDS, LEF or Liberty. Their specs give the `variant` and the options `scan` and `clear`, each 0 or 1. `doc/flop_study.rst` gives their circuit, their sizes and the runs behind them.
 
 Every cell has the supply pins below.
 
@@ -32,7 +32,8 @@ You need the tools below. `make` installs the system and Python packages that ar
 | Tool | Used for |
 |---|---|
 | cmake, g++, toml++, GoogleTest | the generator and its unit tests |
-| Python 3.11 with pytest, gdstk, klayout | tests that read the views back, and the rule extractor |
+| Python 3.11 | the characteriser, and the Verilog delays and datasheets that it completes |
+| pytest, gdstk, klayout (Python packages) | tests that read the views back, and the rule extractor |
 | Icarus Verilog | the test of the flop models |
 | signoff | the sign-off of the library (DRC, LVS, extraction, LEF, models, benches) |
 | KLayout, Magic, Netgen, ngspice | run by the sign-off |
@@ -43,11 +44,11 @@ Set `PDK_ROOT` to the folder that holds `ihp-sg13g2` before you run `make`. The 
 Two commands cover normal use:
 
 ```
-make          # install what is missing, build the generator, draw and extract every cell
+make          # install what is missing, build the generator, draw, extract and characterise every cell
 make check    # run the unit tests, the Python tests and the sign-off
 ```
 
-`make cells` configures a fresh generator build, draws every cell and extracts it without characterisation. `make views` copies the rebuilt LEF, CDL and Verilog views over the committed ones after a change to a spec or the generator.
+`make cells` configures a fresh generator build, draws every cell and extracts it without characterisation. `make views` copies the rebuilt LEF, CDL, Verilog and datasheet views over the committed ones after a change to a spec or the generator. `make libs` characterises every drawn cell, copies the rebuilt Liberty over the committed files in `lib/`, and then does what `make views` does, so that the Verilog delays and datasheets follow the new Liberty.
 
 ## Generator
 
@@ -77,6 +78,17 @@ A spec gives the cell name, the family and the size of each device of the family
 | retention_flop | A or B | `scan` and `clear`, each 0 or 1 | those of `specs/ilkeep_rsdpffa_1.toml` that the variant and options keep |
 
 A key that the family does not use is refused, and so is a second spec of the same cell in one run. The output drive option is refused until a family draws more than one drive.
+
+## Liberty
+
+The Liberty files hold every drawn cell at the corners of the specification, with the kit's units and thresholds.
+
+| Corner | File |
+|---|---|
+| tt (1.20 V, 25 C) | `lib/ilkeep_tt_1p20V_25C.lib` |
+| slow_hot (ss, 1.08 V, 125 C) | `lib/ilkeep_ss_1p08V_125C.lib` |
+
+`make` characterises into `build/lib`, and the sign-off holds the committed files to those within 1%. The Verilog models take each delay from the committed typical Liberty at 0.04 ns slew and 0.005 pF load, and every datasheet in `doc/datasheets` is generated from both committed files and the template. `doc/characterisation.rst` gives the characteriser's method, its tables and its cost.
 
 ## Sign-off
 
