@@ -170,3 +170,18 @@ def test_printed_values_are_read():
 def test_missing_or_garbled_print_is_refused(text, refused):
     with pytest.raises(MeasureError, match=refused):
         measure.printed(text, ["leak_0"])
+
+
+# Point files
+
+@pytest.mark.parametrize("case", ["empty", "not_a_number", "short_row"])
+def test_garbled_point_file_is_refused(case):
+    # Read the shared bench cases through the characteriser's reader
+    print(f"reading tests/cases/benches/{case}.dat")
+    with pytest.raises(measure.BenchError):
+        measure.read_table(REPO / "tests" / "cases" / "benches" / f"{case}.dat")
+
+
+def test_missing_point_file_is_refused(tmp_path):
+    with pytest.raises(measure.BenchError, match="no such file"):
+        measure.read_table(tmp_path / "point_0.dat")

@@ -65,7 +65,7 @@ It writes the views of every spec under the output folder, as below. A family wi
 | `gds/CELL.gds` | layout |
 | `lef/CELL.lef`, `lef/ilkeep_7t_site.lef` | abstract and site |
 | `cdl/CELL.cdl` | schematic |
-| `verilog/CELL.v` | model |
+| `verilog/CELL.v` | model, to which the draw stage of `make` adds the specify delays of the committed Liberty |
 
 A run writes all of its views or none. Each view is written under a temporary name in its folder and renamed only when every view has been written, so a refused spec, a full disk or a folder that cannot be made leaves the earlier views as they were. The exit code is 0 on success, 1 when an input is refused or a file cannot be written, and 2 on a wrong command line. Every refusal names the file and the key.
 
