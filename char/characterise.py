@@ -102,14 +102,12 @@ def leakage(build: Path, corner: Corner, cell: Cell) -> dict[str, float]:
     states = logic.states(cell.inputs)
     folder = run_folder(build, corner, cell, "leakage")
     text = simulate.run(folder, simulate.leakage_deck(cell, corner, states))
-    sources = simulate.leakage_sources(cell)
-    values = measure.printed(text, [f"leak_{index}_{source}" for index in range(len(states)) for source in sources])
+    sources = [simulate.leakage_sources(cell, corner, state) for state in states]
+    values = measure.printed(text, [f"leak_{index}_{name}" for index, named in enumerate(sources) for name in named])
     found = {}
     for index, state in enumerate(states):
-        volts = {f"vsupply_{port.lower()}": corner.vdd for port in cell.supplies if port not in simulate.GROUNDS}
-        volts |= {f"vin_{pin.lower()}": level * corner.vdd for pin, level in state.items()}
-        found[logic.condition(state)] = -PICO * sum(volts[source] * values[f"leak_{index}_{source}"]
-                                                    for source in sources)
+        found[logic.condition(state)] = -PICO * sum(volts * values[f"leak_{index}_{name}"]
+                                                    for name, volts in sources[index].items())
     return found
 
 

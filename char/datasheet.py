@@ -7,10 +7,11 @@ from pathlib import Path
 
 from char.liberty import Group, LibertyError, lookup, read
 from char.measure import MeasureError, highest
+from char.specify import SPECIFY_POINT
 from char.views import REPO, TEMPLATE, ViewError, corners, read_toml
 
-# Give timing at the second slew of the tables, as the Verilog delays are
-SLEW_INDEX = 1
+# Give timing at the slew of the Verilog delays
+SLEW_INDEX = SPECIFY_POINT[0]
 
 SUPPLY_MEANING = {"primary_power": "switched supply", "backup_power": "always-on supply",
                   "primary_ground": "ground"}
@@ -132,6 +133,10 @@ def main(argv: list[str]) -> int:
         libraries = [(corner.name, REPO / corner.lib, read(REPO / corner.lib)) for corner in corners()]
         site = read_toml(TEMPLATE)["site"]
         arguments.out.mkdir(parents=True, exist_ok=True)
+
+        # Remove the pages of cells that have left the Liberty
+        for old in arguments.out.glob("*.md"):
+            old.unlink()
         for cell in libraries[0][2].children("cell"):
             path = arguments.out / f"{cell.name}.md"
             path.write_text(datasheet(cell.name, libraries, site))

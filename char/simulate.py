@@ -134,10 +134,10 @@ def table_deck(cell: Cell, corner: Corner, pin: str, output: str, side: dict[str
     return "\n".join(lines) + "\n"
 
 
-def leakage_sources(cell: Cell) -> list[str]:
-    """Every source that feeds the cell in a leakage run: the supplies other than ground, then the inputs."""
-    return ([f"vsupply_{port.lower()}" for port in cell.supplies if port not in GROUNDS]
-            + [f"vin_{pin.lower()}" for pin in cell.inputs])
+def leakage_sources(cell: Cell, corner: Corner, state: dict[str, int]) -> dict[str, float]:
+    """Every source that feeds the cell in a leakage run, with its voltage: the supplies, then the inputs."""
+    sources = {f"vsupply_{port.lower()}": corner.vdd for port in cell.supplies if port not in GROUNDS}
+    return sources | {f"vin_{pin.lower()}": state[pin] * corner.vdd for pin in cell.inputs}
 
 
 def leakage_deck(cell: Cell, corner: Corner, states: list[dict[str, int]]) -> str:
@@ -149,7 +149,7 @@ def leakage_deck(cell: Cell, corner: Corner, states: list[dict[str, int]]) -> st
     for index, state in enumerate(states):
         lines += [f"alter vin_{name.lower()} dc = {number(level * corner.vdd)}" for name, level in state.items()]
         lines.append("op")
-        for source in leakage_sources(cell):
+        for source in leakage_sources(cell, corner, state):
             lines.append(f"let leak_{index}_{source} = i({source})")
             lines.append(f"print leak_{index}_{source}")
     lines += [".endc", ".end"]
