@@ -78,7 +78,7 @@ Cost
 
 In the characterise stage of a ``make check`` on an 8-core machine, the inverter and the tap took 6 simulations, 6.4 s of wall time and 9.5 s of ngspice CPU time at both corners. Each of the inverter's two tables took about 5 s, and each leakage run about 0.1 s.
 
-A transient of the schematic flop (ilkeep_rsdpffa_1) over 5 ns at a 1 ps step takes 1.5 s of CPU time at tt, measured over ten runs in one ngspice process. At that rate the flops' first Liberty, with about 9 delay arcs of 25 points and 11 constraint tables of 9 points each found in 10 bisection steps, would take about 120 CPU-minutes for both flops at both corners, and more on the extracted netlists, against a budget of 30. The flop characterisation therefore has to shorten its transients, lengthen its time step where the edges allow it, and start each bisection from its neighbour with fewer steps.
+A transient of the schematic flop (ilkeep_rsdpffa_1) over 5 ns at a 1 ps step takes 1.5 s of CPU time at tt, measured over ten runs in one ngspice process by a one-off script that is not in the repository. At that rate the flops' first Liberty, with about 9 delay arcs of 25 points and 11 constraint tables of 9 points each found in 10 bisection steps, would take about 120 CPU-minutes for both flops at both corners, and more on the extracted netlists, against a budget of 30. The flop characterisation therefore has to shorten its transients, lengthen its time step where the edges allow it, and start each bisection from its neighbour with fewer steps.
 
 Checks
 ------
