@@ -156,12 +156,12 @@ A further design review read the plan's cell layout and the template after the i
      - At the uncontacted pitch of L + 0.18 um, a gate beside a Metal1 strap that crosses the gap between the bands cannot take a contact, because its Metal1 comes 0.095 um from the strap. Two poly pads on neighbouring tracks in one column are 0.12 um apart against Gat.b.
      - medium
      - The cell drawer computes each pitch from the rules, about 0.48 um where a gate contact sits beside such a strap, and gate contacts may sit off the pin tracks.
-     - drc of every cell drawn from a plan and the drawer's refusal tests, not built yet
+     - drc of ilkeep_inv_1, ilkeep_tap and ilkeep_pgen_1, which the drawer draws from plans, and the drawer's unit tests. In the test of a gate between a diffusion without a contact and a crossing strap, the drawer gives 0.615 um of pitch, because the neighbour's gate contact stands at the same height, and it refuses the uncontacted pitch and one grid step less than its own
    * - DR20
      - Fixed gate pitches hold only for L = 0.13 um. A 0.20 um latch PMOS on a 0.51 um pitch leaves 0.31 um for a contact that needs 0.38 um, and a column with unequal NMOS and PMOS lengths cannot share one rectangular gate.
      - low
      - The pitch is L + 0.38 um where contacted and L + 0.18 um where not, for each column, and unequal lengths split the poly.
-     - drc of the flops at the lengths of the sizing study, not built yet
+     - drc of ilkeep_pgen_1, whose delay chain has 0.24 um gates at their own pitch. A split gate and the flops' lengths come with the flops' layout
    * - DR21
      - The platform's track file gives Metal1 a 0.48 um pitch and Metal2 0.42 um, the reverse of the technology LEF, so Via1 pads land off the site centres and three M1.b errors remain at cell sides after 64 router passes.
      - medium

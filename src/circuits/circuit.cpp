@@ -66,6 +66,30 @@ FamilyCircuit tap_circuit(const CellSpec&)
     return circuit;
 }
 
+FamilyCircuit pulse_generator_circuit(const CellSpec&)
+{
+    FamilyCircuit circuit;
+    circuit.ports = {{"CLK", Direction::Input, "SIGNAL"}, {"PL", Direction::Output, "SIGNAL"}};
+    circuit.ports.insert(circuit.ports.end(), supply_ports.begin(), supply_ports.end());
+
+    // Delay CLK through an odd chain, so that DLY falls one chain delay after CLK rises
+    const std::vector<std::string> chain = {"CLK", "N1", "N2", "N3", "N4", "DLY"};
+    for (std::size_t stage = 1; stage < chain.size(); ++stage) {
+        std::string name = "MC" + std::to_string(stage);
+        circuit.devices.push_back({name + "N", nmos_model, chain[stage], chain[stage - 1], "VSS", "VSS"});
+        circuit.devices.push_back({name + "P", pmos_model, chain[stage], chain[stage - 1], "VVDD", "VVDD"});
+    }
+
+    // Gate CLK with the delayed inverse and drive PL
+    circuit.devices.push_back({"MNC", nmos_model, "PLN", "CLK", "X", "VSS"});
+    circuit.devices.push_back({"MND", nmos_model, "X", "DLY", "VSS", "VSS"});
+    circuit.devices.push_back({"MPD", pmos_model, "PLN", "DLY", "VVDD", "VVDD"});
+    circuit.devices.push_back({"MPC", pmos_model, "PLN", "CLK", "VVDD", "VVDD"});
+    circuit.devices.push_back({"MON", nmos_model, "PL", "PLN", "VSS", "VSS"});
+    circuit.devices.push_back({"MOP", pmos_model, "PL", "PLN", "VVDD", "VVDD"});
+    return circuit;
+}
+
 // Parts of the flop that its options and variant select
 enum class FlopPart { Always, Scan, NoScan, Clear, ClearA, ClearB, ScanOrClear };
 
@@ -160,6 +184,7 @@ const std::map<std::string, Family>& families()
     static const std::map<std::string, Family> table = {
         {"inverter", {{}, {}, {}, inverter_circuit}},
         {"tap", {{}, {}, {}, tap_circuit}},
+        {"pulse_generator", {{}, {}, {}, pulse_generator_circuit}},
         {"retention_flop", {{"scan", "clear"}, {"scan", "clear"}, {"A", "B"}, retention_flop_circuit}},
     };
     return table;

@@ -155,6 +155,22 @@ void write_retention_flop(std::ostream& out, const Circuit& circuit)
         out << "    assign SQ = powered ? scan_state : 1'bx;\n";
 }
 
+void write_pulse_generator(std::ostream& out)
+{
+    // Delay CLK by the pulse width, which the Verilog delays set from Liberty
+    out << "\n`ifdef USE_POWER_PINS\n";
+    out << "    wire powered = VVDD === 1'b1 && VSS === 1'b0;\n";
+    out << "`else\n";
+    out << "    wire powered = 1'b1;\n";
+    out << "`endif\n";
+    out << "    specparam pulse_width = 0;\n";
+    out << "    reg delayed;\n";
+    out << "    initial delayed = 1'b0;\n";
+    out << "    always @(CLK)\n";
+    out << "        delayed <= #(pulse_width) CLK;\n";
+    out << "\n    assign PL = powered ? CLK & !delayed : 1'bx;\n";
+}
+
 }  // namespace
 
 void write_verilog(std::ostream& out, const Circuit& circuit)
@@ -162,6 +178,8 @@ void write_verilog(std::ostream& out, const Circuit& circuit)
     write_module_header(out, circuit);
     if (circuit.family == "retention_flop")
         write_retention_flop(out, circuit);
+    else if (circuit.family == "pulse_generator")
+        write_pulse_generator(out);
     else
         write_functions(out, circuit);
     out << "endmodule\n";

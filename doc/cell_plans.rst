@@ -1,0 +1,134 @@
+Cell plans
+==========
+
+Every layout of the library is drawn by one drawer from a plan. A plan says which device stands in each column and how the columns are wired. The drawer computes every position from the rule header and the template, checks the plan against the circuit, and writes nothing when a check fails. A family's plan is a function in ``src/cells/plans.cpp`` that chooses the plan from the circuit and the spec, so a new cell needs a new plan and no new drawing code.
+
+The inverter's plan shows the form.
+
+.. code-block:: c++
+
+   Plan plan;
+   plan.lower = "VSS MN Y";
+   plan.upper = "VVDD MP Y";
+   plan.contact("A", 0, 1.26);
+   plan.pin("A", 1.26, gate(0));
+   plan.pin("Y", 0.84, line(1));
+
+Bands
+-----
+
+A cell has three bands. You write each band as a string, left to right, with diffusion nets between devices. The k-th device of every band stands in column k, so the bands of one plan have the same number of columns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Holds
+     - Place
+   * - ``lower``
+     - NMOS, or a substrate tie in a cell without NMOS
+     - the NMOS band of the template, from 0.31 um up
+   * - ``upper``
+     - PMOS on the VVDD strip, VVDD ties, and NMOS where an island cuts the strip
+     - the PMOS band, down from 2.32 um
+   * - ``island``
+     - PMOS whose body is VDD, and VDD ties
+     - the island band, 0.51 to 1.45 um
+
+.. list-table::
+   :header-rows: 1
+
+   * - Token
+     - Meaning
+   * - ``NET``
+     - a contacted diffusion of that net, shared by the devices on both sides
+   * - ``~NET``
+     - a shared diffusion without a contact, such as the inner node of a series stack
+   * - ``|``
+     - a break in the diffusion
+   * - ``.``
+     - an empty column in this band, standing alone between breaks
+   * - ``+NET``
+     - a well or substrate tie, standing alone between breaks
+
+A device with several fingers takes one column per finger. The NMOS and PMOS of one column share one gate when their gate nets and lengths agree, and the drawer splits the poly otherwise.
+
+Lines N are the contact positions between columns N - 1 and N. Line 0 lies left of the first column. Where a break leaves two ends in one gap, ``line(N, -1)`` is the end of the active on the left and ``line(N, +1)`` the start of the active on the right. A tie's contacts lie on the line of its own column.
+
+Pitches
+-------
+
+The drawer places the columns left to right at the least distance that every rule allows, from each column's own gate length. The distance between two gates in one band is as below, with L the left gate's length.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Diffusion between the gates
+     - Gate to gate
+     - At L = 0.13 um
+   * - shared, contacted
+     - L + 2 Cnt.f + Cnt.a
+     - 0.51 um
+   * - shared, without a contact
+     - L + Gat.b
+     - 0.31 um
+   * - broken, both ends contacted
+     - L + 2 (Cnt.f + Cnt.a + Cnt.c) + Act.b
+     - 1.02 um
+
+A VVDD tie stands pSD.c and pSD.d from a PMOS of the strip. Around an island, a PMOS of the strip stands NW.c, NW.b1 and NW.c from an island PMOS, and an NMOS stands NW.c and NW.d from it. A gate contact widens the gaps beside it where its poly pad needs Gat.b or its Metal1 needs M1.b from a line of another net. The drawer first shifts the contact away from such a line, and widens the gap only when both sides are taken. A gate between a shared diffusion without a contact and a strap that crosses the gap between the bands therefore gets more than the uncontacted pitch.
+
+``plan.pitch(column, um)`` sets the distance from the previous column's gate. The drawer refuses a pitch below its own and names the rule that sets it.
+
+Islands
+-------
+
+``plan.islands`` lists each island as the columns of its devices and the columns that the strip cut spans. The drawer draws the island's NWell over the whole island band, with NW.c around its PMOS and NW.e around its ties, and the pSD over its PMOS. It cuts the VVDD strip and its pSD NW.b1 beyond the island on both sides, and NW.d beyond any NMOS of the upper band in the cut. It joins each VDD tie of the island to the VDD line with a Metal1 strap and a Via1. Every strip piece that holds a PMOS must hold a VVDD tie when an island cuts the strip, because the piece may reach no tap cell.
+
+Wires
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Call
+     - Draws
+   * - ``contact(NET, column, y)``
+     - a poly contact on the column's gate of that net, anywhere in the gap between the bands
+   * - ``wire1(NET, y, from, to)``
+     - Metal1 at height y between two anchors, ``gate(column)`` or ``line(N)``
+   * - ``wire2(NET, y, from, to)``
+     - Metal2 at height y, with a Via1 and its landings at both ends. y may not be the VDD line's track
+   * - ``via(NET, anchor, y)``
+     - a Via1 with its landings
+   * - ``pin(NET, y, anchor)``
+     - a Via1 landing on the Metal2 track nearest the anchor that keeps M1.b from other nets, joined to the anchor
+
+The drawer also joins every contact of one net on one x with a Metal1 strap, runs the VSS contacts of the lower band to the VSS rail and the VVDD contacts of the upper band to the VVDD rail, and grows a piece of Metal1 that is smaller than M1.d along a free side.
+
+Checks
+------
+
+The drawer refuses a plan, and writes nothing, in the cases below. The unit tests in ``tests/unit/drawer_test.cpp`` hold each refusal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Refused when
+   * - nets
+     - a device's diffusion nets differ from its drain and source in the circuit, its band does not fit its type or body, or a device of the circuit has no column
+   * - pitches
+     - a pitch of the plan lies below the one that the rules give
+   * - islands
+     - a device lies outside its island or cut, or a strip piece with PMOS has no VVDD tie
+   * - wires
+     - a gate contact names a net that the column's gates do not carry, a Metal2 wire lies on the VDD line's track, or an anchor has no contact of the wire's net
+   * - spacing
+     - poly, Metal1 or Metal2 of two nets come closer than Gat.b, M1.b or Mn.b, or a net leaves a notch
+   * - connection
+     - a net is drawn in more than one piece, or a signal port has no pin landing
+   * - area
+     - a piece of Metal1, Metal2 or poly lies below M1.d, Mn.d or Gat.e
+
+These checks find plan errors as messages. They do not stand in for the kit's DRC and LVS, which the sign-off runs on every drawn cell.

@@ -11,9 +11,10 @@ This release draws the cells below, with the sizes of the LEF that `make` writes
 | Cell | Function | Size (um) |
 |---|---|---|
 | ilkeep_inv_1 | Y = !A | 1.44 x 2.94 |
+| ilkeep_pgen_1 | PL pulses high on each rising CLK | 8.16 x 2.94 |
 | ilkeep_tap | ties the NWell strip to VVDD and the substrate to VSS | 1.44 x 2.94 |
 
-Both cells have Liberty at tt and slow_hot and a datasheet in `doc/datasheets`. The two retention flops, `ilkeep_rsdpffa_1` (variant A) and `ilkeep_rsdpffb_1` (variant B, whose reset path has no retention device P3), have a schematic and a Verilog model but no layout yet, so `make` writes their CDL and Verilog and no GDS, LEF or Liberty. Their specs give the `variant` and the options `scan` and `clear`, each 0 or 1. `doc/flop_study.rst` gives their circuit, their sizes and the runs behind them.
+These cells have Liberty at tt and slow_hot and a datasheet in `doc/datasheets`. The pulse generator makes PL = CLK AND NOT(CLK delayed through five inverters), and `doc/flop_study.rst` gives the width of its pulse at the flops' pins. The two retention flops, `ilkeep_rsdpffa_1` (variant A) and `ilkeep_rsdpffb_1` (variant B, whose reset path has no retention device P3), have a schematic and a Verilog model but no layout yet, so `make` writes their CDL and Verilog and no GDS, LEF or Liberty. Their specs give the `variant` and the options `scan` and `clear`, each 0 or 1. `doc/flop_study.rst` gives their circuit, their sizes and the runs behind them.
 
 Every cell has the supply pins below.
 
@@ -58,7 +59,7 @@ The generator is the command `build/cmake/ilkeep`, which `make` builds.
 ilkeep --template template/ilkeep_7t.toml --out build specs/ilkeep_inv_1.toml specs/ilkeep_tap.toml
 ```
 
-It writes the views of every spec under the output folder, as below. A family without a layout builder gets no GDS or LEF.
+It writes the views of every spec under the output folder, as below. A family without a layout plan gets no GDS or LEF.
 
 | Folder | View |
 |---|---|
@@ -75,9 +76,12 @@ A spec gives the cell name, the family and the size of each device of the family
 |---|---|---|---|
 | inverter | none | none | MN, MP |
 | tap | none | none | none; the cell must have the name that the template gives the tap |
+| pulse_generator | none | none | MC1N to MC5N and MC1P to MC5P (delay chain), MNC, MND, MPC, MPD (NAND2), MON, MOP (output inverter) |
 | retention_flop | A or B | `scan` and `clear`, each 0 or 1 | those of `specs/ilkeep_rsdpffa_1.toml` that the variant and options keep |
 
 A key that the family does not use is refused, and so is a second spec of the same cell in one run. The output drive option is refused until a family draws more than one drive.
+
+Every layout is drawn from a plan of its family by one drawer, which places the devices in columns at the pitches that the rules give and wires them as the plan says. The drawer checks every plan against the circuit before it draws, and refuses a plan that breaks a rule, naming the cell and the column or net. `doc/cell_plans.rst` describes plans and what the drawer checks.
 
 ## Liberty
 
@@ -105,6 +109,7 @@ The benches of the specification are ngspice decks in `benches/`, each with a Py
 | retention_a, retention_b | `benches/retention_a.sp`, `benches/retention_b.sp` | errors, disturb_pct, vvdd_sleep_mv |
 | chain_a, chain_b | `benches/chain_a.sp`, `benches/chain_b.sp` | errors, hold_margin_ps, sq_lag_ratio |
 | leakage | `benches/leakage.sp` | a_cell_ratio, b_cell_ratio, and each copy's current in pA |
+| pulse | `benches/pulse.sp` | capture_margin, and the pulse and capture widths in ps |
 
 To run one bench while you design, use `signoff sim signoff/ilkeep.toml retention_a`. The sizing study's scripts are in `study/` and are described in `doc/flop_study.rst`.
 
