@@ -17,11 +17,17 @@ from char.views import Cell, Corner
 SLEWS_NS = [0.01, 0.04, 0.15, 0.5, 1.5]
 LOADS_PF = [0.001, 0.005, 0.02, 0.06, 0.15]
 
+# Hold a pulse generator to the slews and loads at which it still gives a full pulse. A slower clock edge
+# shrinks the pulse, because the chain's first inverter and the NAND switch at different input levels.
+PULSE_SLEWS_NS = [0.01, 0.04, 0.1, 0.2, 0.3]
+PULSE_LOADS_PF = [0.001, 0.005, 0.01, 0.015, 0.02]
+
 # Measure pin capacitance at the middle slew and the least load
 CAPACITANCE_POINT = (2, 0)
 
 DELAY_TEMPLATE = "delay_template_5x5"
 POWER_TEMPLATE = "power_template_5x5"
+PULSE_CLOCK = "rise_triggered_high_pulse"
 PICO = 1e12
 NANO = 1e9
 
@@ -94,6 +100,59 @@ def arc_tables(build: Path, corner: Corner, cell: Cell, arc: logic.Arc, side: tu
     return {"tables": tables, "capacitance": capacitance}
 
 
+def pulse_tables(build: Path, corner: Corner, cell: Cell) -> dict:
+    """Delay, slew and energy tables of a pulse generator's arc, and its input's capacitance.
+
+    Each point must give a full pulse after the input rises and leave the output low after it falls.
+    """
+    pin, output = cell.inputs[0], cell.outputs[0]
+    slews, loads = grid_of(cell)
+    grid = simulate.points(slews, loads)
+    folder = run_folder(build, corner, cell, f"{pin}_{output}_pulse")
+    simulate.run(folder, simulate.table_deck(cell, corner, pin, output, {}, grid))
+
+    # Read each point's two edges, and gather the points that give no pulse
+    supplies = simulate.supplies(cell, corner)
+    names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+    tables = {name: [[0.0] * len(loads) for _ in slews] for name in names}
+    capacitance = {}
+    failed = []
+    probe, pulsed = f"v({pin.lower()})", f"v({output.lower()})"
+    for i, row in enumerate(grid):
+        for j, point in enumerate(row):
+            data = measure.read_table(folder / f"point_{i * len(loads) + j}.dat")
+            try:
+                found = measure.pulse(data, corner.vdd, probe, pulsed, point.rise_start, point.fall_start)
+            except measure.MeasureError as error:
+                _, top = measure.peak(data, pulsed, point.rise_start, point.fall_start)
+                failed.append((point, top / corner.vdd, str(error)))
+                continue
+            measure.quiet(data, corner.vdd, pulsed, point.fall_start, point.stop)
+            tables["cell_rise"][i][j] = found.rise.delay * NANO
+            tables["rise_transition"][i][j] = found.rise.slew * NANO
+            tables["cell_fall"][i][j] = found.fall.delay * NANO
+            tables["fall_transition"][i][j] = found.fall.slew * NANO
+
+            # Give rise_power the pulse less the load's C V2, and fall_power the falling input, which moves only
+            # the chain. A power tool that counts one rise and one fall of the output per input cycle then has both.
+            tables["rise_power"][i][j] = PICO * measure.energy(data, supplies, point.rise_start, point.fall_start,
+                                                               point.load, corner.vdd, True)
+            tables["fall_power"][i][j] = PICO * measure.energy(data, supplies, point.fall_start, point.stop,
+                                                               point.load, corner.vdd, False)
+            if (i, j) == CAPACITANCE_POINT:
+                for sense, start, stop in (("rise", point.rise_start, point.fall_start),
+                                           ("fall", point.fall_start, point.stop)):
+                    capacitance[sense] = PICO * measure.pin_capacitance(data, "i(vpin)", start, stop, corner.vdd,
+                                                                        sense == "rise")
+    if failed:
+        shown = ", ".join(f"{point.slew * NANO:g} ns and {point.load * PICO:g} pF (peak {share:.0%})"
+                          for point, share, _ in failed[:6])
+        raise measure.MeasureError(f"{cell.name} at {corner.name}: {output} gives no full pulse at {len(failed)} of "
+                                   f"{len(slews) * len(loads)} points, {shown}"
+                                   f"{' and more' if len(failed) > 6 else ''}; first: {failed[0][2]}")
+    return {"tables": tables, "capacitance": capacitance}
+
+
 def leakage(build: Path, corner: Corner, cell: Cell) -> dict[str, float]:
     """Power that every source delivers into the cell in each input state, in pW, keyed by its when condition.
 
@@ -114,13 +173,19 @@ def leakage(build: Path, corner: Corner, cell: Cell) -> dict[str, float]:
 def jobs_of(build: Path, corner: Corner, cell: Cell, model: CellModel) -> list[Job]:
     """Simulations of one cell at one corner, each filling its part of the model."""
     jobs = []
-    for output in cell.outputs:
-        for arc in logic.arcs(output, cell.functions[output], cell.inputs):
-            arc_model = ArcModel(arc)
-            model.arcs.append(arc_model)
-            for side in arc.side_states:
-                jobs.append(Job(f"{corner.name} {cell.name} {arc.related} to {output} ({side_label(side)})",
-                                arc_tables, (build, corner, cell, arc, side), arc_model))
+    if cell.pulse:
+        arc_model = ArcModel(logic.Arc(cell.inputs[0], cell.outputs[0], PULSE_CLOCK, ((),)))
+        model.arcs.append(arc_model)
+        jobs.append(Job(f"{corner.name} {cell.name} {cell.inputs[0]} to {cell.outputs[0]} (pulse)",
+                        pulse_tables, (build, corner, cell), arc_model))
+    else:
+        for output in cell.outputs:
+            for arc in logic.arcs(output, cell.functions[output], cell.inputs):
+                arc_model = ArcModel(arc)
+                model.arcs.append(arc_model)
+                for side in arc.side_states:
+                    jobs.append(Job(f"{corner.name} {cell.name} {arc.related} to {output} ({side_label(side)})",
+                                    arc_tables, (build, corner, cell, arc, side), arc_model))
     jobs.append(Job(f"{corner.name} {cell.name} leakage", leakage, (build, corner, cell), model))
     return jobs
 
@@ -218,8 +283,14 @@ def library(corner: Corner, models: list[CellModel], simulator: str) -> Group:
     return root
 
 
+def grid_of(cell: Cell) -> tuple[list[float], list[float]]:
+    """Input slews in ns and loads in pF of a cell's tables."""
+    return (PULSE_SLEWS_NS, PULSE_LOADS_PF) if cell.pulse else (SLEWS_NS, LOADS_PF)
+
+
 def cell_group(model: CellModel) -> Group:
     cell = model.cell
+    slews, loads = grid_of(cell)
     group = Group("cell", cell.name)
     group.set("area", cell.area_um2)
     group.set("cell_leakage_power", sum(model.leakage.values()) / len(model.leakage))
@@ -243,25 +314,46 @@ def cell_group(model: CellModel) -> Group:
         entry.set("related_power_pin", "VVDD").set("related_ground_pin", "VSS")
         rise, fall = model.capacitance[pin]["rise"], model.capacitance[pin]["fall"]
         entry.set("capacitance", (rise + fall) / 2).set("rise_capacitance", rise).set("fall_capacitance", fall)
-        entry.set("max_transition", SLEWS_NS[-1])
+        entry.set("max_transition", slews[-1])
 
     for output in cell.outputs:
         entry = group.add(Group("pin", output))
         entry.set("direction", "output")
         entry.set("related_power_pin", "VVDD").set("related_ground_pin", "VSS")
-        entry.set("function", f'"{cell.functions[output].liberty()}"')
-        entry.set("max_capacitance", LOADS_PF[-1])
+        if not cell.pulse:
+            entry.set("function", f'"{cell.functions[output].liberty()}"')
+        entry.set("max_capacitance", loads[-1])
         for arc_model in (arc for arc in model.arcs if arc.arc.output == output):
-            timing = entry.add(Group("timing"))
-            timing.set("related_pin", f'"{arc_model.arc.related}"')
-            timing.set("timing_sense", arc_model.arc.sense).set("timing_type", "combinational")
-            for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                timing.add(table(name, DELAY_TEMPLATE, SLEWS_NS, LOADS_PF, arc_model.tables[name]))
+            if cell.pulse:
+                entry.set("pulse_clock", arc_model.arc.sense)
+                pulse_timing(entry, arc_model, slews, loads)
+            else:
+                timing = entry.add(Group("timing"))
+                timing.set("related_pin", f'"{arc_model.arc.related}"')
+                timing.set("timing_sense", arc_model.arc.sense).set("timing_type", "combinational")
+                for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    timing.add(table(name, DELAY_TEMPLATE, SLEWS_NS, LOADS_PF, arc_model.tables[name]))
             power = entry.add(Group("internal_power"))
             power.set("related_pin", f'"{arc_model.arc.related}"')
             for name in ("rise_power", "fall_power"):
-                power.add(table(name, POWER_TEMPLATE, SLEWS_NS, LOADS_PF, arc_model.tables[name]))
+                power.add(table(name, POWER_TEMPLATE, slews, loads, arc_model.tables[name]))
     return group
+
+
+def pulse_timing(pin: Group, arc_model: ArcModel, slews: list[float], loads: list[float]) -> None:
+    """The arcs of a pulse that both follow the input's rise, one group for each output edge.
+
+    No single timing group gives both edges from the rising input alone and keeps a clock going through the
+    cell. A combinational non_unate group also times the output from the falling input, and a rising_edge group
+    makes the output the start of a data path, so that the latches on it have no clock.
+    """
+    for timing_type, sense, edge in (("combinational_rise", "positive_unate", "rise"),
+                                     ("combinational_fall", "negative_unate", "fall")):
+        timing = pin.add(Group("timing"))
+        timing.set("related_pin", f'"{arc_model.arc.related}"')
+        timing.set("timing_sense", sense).set("timing_type", timing_type)
+        for name in (f"cell_{edge}", f"{edge}_transition"):
+            timing.add(table(name, DELAY_TEMPLATE, slews, loads, arc_model.tables[name]))
 
 
 def workers() -> int:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from char.liberty import Group, LibertyError, lookup, read
 from char.measure import MeasureError, highest
-from char.specify import SPECIFY_POINT
+from char.specify import SPECIFY_POINT, is_pulse
 from char.views import REPO, TEMPLATE, ViewError, corners, read_toml
 
 # Give timing at the slew of the Verilog delays
@@ -15,8 +15,14 @@ SLEW_INDEX = SPECIFY_POINT[0]
 
 SUPPLY_MEANING = {"primary_power": "switched supply", "backup_power": "always-on supply",
                   "primary_ground": "ground"}
+PULSE_MEANING = {"rise_triggered_high_pulse": "a high pulse on {output} after each rise of {related}"}
 FEMTO_PER_PICO = 1000
 PICO_PER_NANO = 1000
+
+# Tables of a timing arc, and the headings of their columns with the width of a pulse between its delays
+KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+HEADINGS = {"cell_rise": "Rise delay", "cell_fall": "Fall delay", "width": "Width", "rise_transition": "Rise slew",
+            "fall_transition": "Fall slew"}
 
 
 class DatasheetError(Exception):
@@ -30,7 +36,7 @@ def pins_table(cells: list[tuple[str, Group]]) -> list[str]:
              "|---|---|---|" + "---|" * len(names)]
     for pin in first.children("pin"):
         direction = pin.value("direction")
-        use = pin.value("function") if direction == "output" else ""
+        use = output_use(pin) if direction == "output" else ""
         capacitance = []
         for _, cell in cells:
             same = cell.child("pin", pin.name)
@@ -45,28 +51,55 @@ def pins_table(cells: list[tuple[str, Group]]) -> list[str]:
     return lines
 
 
+def related_tables(pin: Group) -> dict[str, dict[str, list[list[float]]]]:
+    """The delay and slew tables of an output for each related pin, gathered over its timing groups."""
+    found = {}
+    for timing in pin.children("timing"):
+        tables = found.setdefault(timing.value("related_pin"), {})
+        for kind in KINDS:
+            for group in timing.children(kind):
+                if kind in tables:
+                    raise DatasheetError(f"{pin.name} has two {kind} tables for {timing.value('related_pin')}")
+                tables[kind] = lookup(group)
+    for related, tables in found.items():
+        if sorted(tables) != sorted(KINDS):
+            raise DatasheetError(f"{pin.name} has no {', '.join(sorted(set(KINDS) - set(tables)))} "
+                                 f"for {related}")
+    return found
+
+
+def output_use(pin: Group) -> str:
+    """An output's function, or for a pulse the edge that starts it."""
+    if not is_pulse(pin):
+        return pin.value("function")
+    style = pin.value("pulse_clock")
+    if style not in PULSE_MEANING:
+        raise DatasheetError(f"{pin.name} has a pulse_clock of {style}, which the datasheet cannot describe")
+    related = " and ".join(related_tables(pin))
+    return PULSE_MEANING[style].format(output=pin.name, related=related)
+
+
 def timing_tables(cells: list[tuple[str, Group]]) -> list[str]:
     lines = []
     first = cells[0][1]
     for pin in first.children("pin"):
-        for timing in pin.children("timing"):
-            related = timing.value("related_pin")
-            slews, loads, _ = lookup(timing.child("cell_rise"))
-            lines += ["", f"Delay and output slew from {related} to {pin.name} at an input slew of "
+        pulse = is_pulse(pin)
+        columns = ["cell_rise", "cell_fall"] + (["width"] if pulse else []) + ["rise_transition", "fall_transition"]
+        for related, tables in related_tables(pin).items():
+            slews, loads, _ = tables["cell_rise"]
+            figures = "delay, pulse width and output slew" if pulse else "delay and output slew"
+            lines += ["", f"{figures.capitalize()} from {related} to {pin.name} at an input slew of "
                           f"{PICO_PER_NANO * slews[SLEW_INDEX]:g} ps, in ps.", ""]
-            header = "| Load (fF) |"
-            rule = "|---|"
-            for name, _ in cells:
-                header += f" Rise delay {name} | Fall delay {name} | Rise slew {name} | Fall slew {name} |"
-                rule += "---|---|---|---|"
-            lines += [header, rule]
+            lines += ["| Load (fF) |" + "".join(f" {HEADINGS[column]} {name} |" for name, _ in cells
+                                                for column in columns),
+                      "|---|" + "---|" * len(cells) * len(columns)]
+            corner_tables = [related_tables(cell.child("pin", pin.name))[related] for _, cell in cells]
             for j, load in enumerate(loads):
                 row = f"| {FEMTO_PER_PICO * load:g} |"
-                for _, cell in cells:
-                    same = next(entry for entry in cell.child("pin", pin.name).children("timing")
-                                if entry.value("related_pin") == related)
-                    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                        row += f" {PICO_PER_NANO * lookup(same.child(kind))[2][SLEW_INDEX][j]:.1f} |"
+                for same in corner_tables:
+                    values = {kind: same[kind][2][SLEW_INDEX][j] for kind in KINDS}
+                    values["width"] = values["cell_fall"] - values["cell_rise"]
+                    row += "".join(f" {PICO_PER_NANO * values[column]:.1f} |" for column in columns)
                 lines.append(row)
     return lines
 
@@ -103,7 +136,8 @@ def datasheet(cell_name: str, libraries: list[tuple[str, Path, Group]], site: di
     sources = " and ".join(f"`{path.relative_to(REPO)}`" for _, path, _ in libraries)
     provenance = libraries[0][2].value("comment")
     outputs = [pin for pin in first.children("pin") if pin.value("direction") == "output"]
-    function = ", ".join(f"{pin.name} = {pin.value('function')}" for pin in outputs) or "no logic function"
+    function = ", ".join(output_use(pin) if is_pulse(pin) else f"{pin.name} = {pin.value('function')}"
+                         for pin in outputs) or "no logic function"
 
     lines = [f"# {cell_name}", "",
              f"This page is generated by `char/datasheet.py` from {sources}. The characteriser (`char`) wrote "

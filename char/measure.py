@@ -19,6 +19,10 @@ SLEW_HIGH = 0.8
 # An output counts as settled within this share of the supply of its final rail
 SETTLED_SHARE = 0.01
 
+# Take the leakage as the mean power over this last share of a window. Trapezoidal integration leaves the
+# supply current ringing from one sample to the next long after the cell has settled, so one sample is no measure.
+STATIC_SHARE = 0.1
+
 
 class MeasureError(Exception):
     pass
@@ -28,6 +32,16 @@ class MeasureError(Exception):
 class Edge:
     delay: float
     slew: float
+
+
+@dataclass(frozen=True)
+class Pulse:
+    rise: Edge
+    fall: Edge
+
+    @property
+    def width(self) -> float:
+        return self.fall.delay - self.rise.delay
 
 
 def first_crossing(table: Table, column: str, level: float, sense: str, start: float, stop: float) -> float:
@@ -66,6 +80,50 @@ def edge(table: Table, vdd: float, pin: str, output: str, start: float, stop: fl
     return Edge(moment_out - moment_in, slew)
 
 
+def peak(table: Table, column: str, start: float, stop: float) -> tuple[float, float]:
+    """The first sample in a window at which a waveform is highest, as (time, value)."""
+    try:
+        values = table[column]
+    except BenchError as error:
+        raise MeasureError(str(error)) from None
+    inside = [(moment, value) for moment, value in zip(table.time, values) if start <= moment <= stop]
+    if not inside:
+        raise MeasureError(f"{table.path}: no sample of {column} between {start:.4g} and {stop:.4g} s")
+    return max(inside, key=lambda sample: sample[1])
+
+
+def pulse(table: Table, vdd: float, pin: str, output: str, start: float, stop: float) -> Pulse:
+    """Delay and slew of both edges of a high output pulse after the input rises, in one window.
+
+    The rising edge is taken before the output's highest sample and the falling edge after it.
+    """
+    moment_in = first_crossing(table, pin, DELAY_SHARE * vdd, "rise", start, stop)
+    top, _ = peak(table, output, start, stop)
+    low, middle, high = (first_crossing(table, output, share * vdd, "rise", start, top)
+                         for share in (SLEW_LOW, DELAY_SHARE, SLEW_HIGH))
+    rise = Edge(middle - moment_in, high - low)
+    high, middle, low = (first_crossing(table, output, share * vdd, "fall", top, stop)
+                         for share in (SLEW_HIGH, DELAY_SHARE, SLEW_LOW))
+    fall = Edge(middle - moment_in, low - high)
+    if rise.slew <= 0 or fall.slew <= 0:
+        raise MeasureError(f"{table.path}: {output} crosses its slew thresholds out of order")
+    settled_level(table, output, stop, 0.0, vdd)
+    return Pulse(rise, fall)
+
+
+def quiet(table: Table, vdd: float, output: str, start: float, stop: float) -> None:
+    """Check that an output stays below the lower slew threshold through a window and ends settled low."""
+    level = SLEW_LOW * vdd
+    try:
+        found = [moment for moment, _ in crossings(table.time, table[output], level, "rise") if start <= moment <= stop]
+    except BenchError as error:
+        raise MeasureError(str(error)) from None
+    if found:
+        raise MeasureError(f"{table.path}: {output} rises through {level:.4g} V at {found[0]:.4g} s, "
+                           "where it should stay low")
+    settled_level(table, output, stop, 0.0, vdd)
+
+
 def integral(table: Table, values: list[float], start: float, stop: float) -> float:
     """Trapezoidal integral of a waveform over a window inside the run."""
     if stop <= start:
@@ -89,7 +147,8 @@ def energy(table: Table, supplies: dict[str, float], start: float, stop: float, 
            vdd: float, output_rises: bool) -> float:
     """Energy drawn from the supplies in a window, less leakage and, where they charge it, the load's CV2."""
     power = supply_power(table, supplies)
-    static = value_at(table.time, power, stop)
+    span = STATIC_SHARE * (stop - start)
+    static = integral(table, power, stop - span, stop) / span
     drawn = integral(table, power, start, stop) - static * (stop - start)
     return drawn - (load_farad * vdd * vdd if output_rises else 0.0)
 

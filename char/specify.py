@@ -17,11 +17,34 @@ class SpecifyError(Exception):
     pass
 
 
+def is_pulse(pin: Group) -> bool:
+    return any(key == "pulse_clock" for key, _ in pin.attributes)
+
+
+def pulse_delays(cell: Group, pin: Group) -> tuple[str, str, float, float, float, float]:
+    """The arc of a pulse output, whose rise and fall delays come from two timing groups of one related pin."""
+    i, j = SPECIFY_POINT
+    tables = {}
+    for edge in ("rise", "fall"):
+        found = [timing for timing in pin.children("timing") if timing.children(f"cell_{edge}")]
+        if len(found) != 1:
+            raise SpecifyError(f"{cell.name}: the pulse {pin.name} has {len(found)} timing groups with a "
+                               f"cell_{edge}, not one")
+        tables[edge] = (found[0].value("related_pin"), *lookup(found[0].child(f"cell_{edge}")))
+    (related, slews, loads, rise), (fall_related, fall_slews, fall_loads, fall) = tables["rise"], tables["fall"]
+    if fall_related != related or (fall_slews, fall_loads) != (slews, loads):
+        raise SpecifyError(f"{cell.name}: the rise and fall of the pulse {pin.name} differ in related pin or indices")
+    return related, pin.name, slews[i], loads[j], rise[i][j], fall[i][j]
+
+
 def delays(cell: Group) -> list[tuple[str, str, float, float, float, float]]:
     """Each combinational arc of a cell as (related pin, output, slew, load, rise delay, fall delay) in ns and pF."""
     i, j = SPECIFY_POINT
     found = []
     for pin in cell.children("pin"):
+        if is_pulse(pin):
+            found.append(pulse_delays(cell, pin))
+            continue
         for timing in pin.children("timing"):
             slews, loads, rise = lookup(timing.child("cell_rise"))
             fall_slews, fall_loads, fall = lookup(timing.child("cell_fall"))
@@ -44,8 +67,21 @@ def block(cell: Group, library: Path) -> str:
     return "\n".join(lines) + "\n"
 
 
+def pulse_width(cell: Group) -> tuple[str, float] | None:
+    """The pulse output of a cell and its width in ns as the specify block writes it, or None for no pulse."""
+    pins = [pin for pin in cell.children("pin") if is_pulse(pin)]
+    if not pins:
+        return None
+    if len(pins) != 1:
+        raise SpecifyError(f"{cell.name}: {len(pins)} pins have a pulse_clock, and a model has one pulse_width")
+
+    # Take the width from the rounded delays, so that the model's three figures agree
+    _, output, _, _, rise, fall = pulse_delays(cell, pins[0])
+    return output, round(round(fall, 3) - round(rise, 3), 3)
+
+
 def add_specify(verilog: Path, cell: Group, library: Path) -> bool:
-    """Insert the cell's specify block before endmodule; False when the cell has no arc."""
+    """Insert the cell's specify block before endmodule and set its pulse width; False when the cell has no arc."""
     text = verilog.read_text()
     if re.search(r"(?m)^\s*specify\b", text):
         raise SpecifyError(f"{verilog}: already has a specify block")
@@ -54,6 +90,15 @@ def add_specify(verilog: Path, cell: Group, library: Path) -> bool:
     specify = block(cell, library)
     if not specify:
         return False
+    pulse = pulse_width(cell)
+    if pulse:
+        output, width = pulse
+        line = re.compile(r"(?m)^(\s*specparam\s+pulse_width\s*=\s*)0\s*;$")
+        if len(line.findall(text)) != 1:
+            raise SpecifyError(f"{verilog}: needs exactly one line 'specparam pulse_width = 0;' for {output}")
+        if width <= 0:
+            raise SpecifyError(f"{cell.name}: {output} falls no later than it rises, so its pulse width is {width} ns")
+        text = line.sub(lambda match: f"{match[1]}{width:.3f};  // fall less rise delay to {output}", text)
     verilog.write_text(re.sub(r"(?m)^endmodule\b", lambda _: specify + "endmodule", text, count=1))
     return True
 

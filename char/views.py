@@ -13,6 +13,9 @@ CONFIG = REPO / "signoff" / "ilkeep.toml"
 TEMPLATE = REPO / "template" / "ilkeep_7t.toml"
 PIN_KINDS = {"I": "input", "O": "output", "B": "inout"}
 
+# A cell whose sign-off bench is this one is a pulse generator
+PULSE_BENCH = "pulse"
+
 
 class ViewError(Exception):
     pass
@@ -42,6 +45,7 @@ class Cell:
     width_um: float = 0.0
     height_um: float = 0.0
     netlist: Path | None = None
+    pulse: bool = False
 
     @property
     def inputs(self) -> list[str]:
@@ -70,14 +74,22 @@ def read_toml(path: Path) -> dict:
         raise ViewError(f"{path}: {error}") from None
 
 
-def corners(config: Path = CONFIG) -> list[Corner]:
-    """The corners of the sign-off configuration and the files that it includes."""
+def included(config: Path = CONFIG) -> list[tuple[Path, dict]]:
+    """The sign-off configuration and every file that it includes, in reading order."""
     found, queue = [], [config]
     while queue:
         path = queue.pop(0)
         data = read_toml(path)
         include = data.get("include", [])
         queue += [REPO / name for name in ([include] if isinstance(include, str) else include)]
+        found.append((path, data))
+    return found
+
+
+def corners(config: Path = CONFIG) -> list[Corner]:
+    """The corners of the sign-off configuration and the files that it includes."""
+    found = []
+    for path, data in included(config):
         for entry in data.get("corner", []):
             try:
                 found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
@@ -86,6 +98,20 @@ def corners(config: Path = CONFIG) -> list[Corner]:
                 raise ViewError(f"{path}: corner {entry.get('name', '?')}: missing or bad {error}") from None
     if not found:
         raise ViewError(f"{config}: no corner")
+    return found
+
+
+def bench(name: str, config: Path = CONFIG) -> str:
+    """The bench that stands in for a cell's logic and arcs in the sign-off, or an empty string."""
+    found = ""
+    for path, data in included(config):
+        for entry in data.get("cell", []):
+            if entry.get("name") != name:
+                continue
+            value = entry.get("bench", found)
+            if not isinstance(value, str):
+                raise ViewError(f"{path}: cell {name}: bench is not a string")
+            found = value
     return found
 
 
@@ -158,20 +184,27 @@ def read_netlist_ports(path: Path, cell: str) -> list[str]:
     return header[1].split()
 
 
-def load_cell(name: str, build: Path) -> Cell:
+def load_cell(name: str, build: Path, config: Path = CONFIG) -> Cell:
     """A cell's pins, functions and size from its views, and its extracted netlist."""
     ports, directions = read_cdl_ports(build / "cdl" / f"{name}.cdl", name)
     cell = Cell(name, ports, directions)
     cell.functions = read_functions(build / "verilog" / f"{name}.v")
+    cell.pulse = bench(name, config) == PULSE_BENCH
 
-    # Check that each output has a function over the cell's own inputs
-    for output in cell.outputs:
-        if output not in cell.functions:
-            raise ViewError(f"{name}: output {output} has no combinational function in its model, "
-                            "and the characteriser has no sequential cells yet")
-        unknown = cell.functions[output].names() - set(cell.inputs)
-        if unknown:
-            raise ViewError(f"{name}: function of {output} reads {', '.join(sorted(unknown))}, which are no inputs")
+    # Check the pins of a pulse generator, or the functions of any other cell
+    if cell.pulse:
+        if len(cell.inputs) != 1 or len(cell.outputs) != 1:
+            raise ViewError(f"{name}: a pulse generator needs one input and one output, and it has "
+                            f"{len(cell.inputs)} and {len(cell.outputs)}")
+    else:
+        for output in cell.outputs:
+            if output not in cell.functions:
+                raise ViewError(f"{name}: output {output} has no combinational function in its model, "
+                                "and the characteriser has no sequential cells yet")
+            unknown = cell.functions[output].names() - set(cell.inputs)
+            if unknown:
+                raise ViewError(f"{name}: function of {output} reads {', '.join(sorted(unknown))}, "
+                                "which are no inputs")
 
     cell.width_um, cell.height_um = read_lef_size(build / "lef" / f"{name}.lef", name)
     if abs(cell.height_um - site_height()) > 1e-9:

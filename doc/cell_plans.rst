@@ -95,6 +95,8 @@ Wires
      - Draws
    * - ``contact(NET, column, y)``
      - a poly contact on the column's gate of that net, anywhere in the gap between the bands
+   * - ``bar(NET, first, last, y)``
+     - poly across the gap between the bands, joining the gates of that net from the first column to the last, so that one contact serves them all
    * - ``wire1(NET, y, from, to)``
      - Metal1 at height y between two anchors, ``gate(column)`` or ``line(N)``
    * - ``wire2(NET, y, from, to)``

@@ -48,7 +48,7 @@ Each table is one ngspice process that runs the kit's ``.spiceinit`` with one th
    * - Slew
      - the output's 20 to 80% time
    * - Internal energy
-     - energy from the supplies over the window, less the leakage at the window's end and, for a rising output, the load's C V\ :sup:`2`
+     - energy from the supplies over the window, less the leakage and, for a rising output, the load's C V\ :sup:`2`. The leakage is the mean power over the last tenth of the window, because the supply current of a settled cell still rings from one time step to the next.
    * - Pin capacitance
      - charge that the input driver delivers over an edge, divided by the swing, at 150 ps slew and 1 fF load
    * - Leakage
@@ -68,6 +68,21 @@ A cell with side inputs gets a table for each side state that lets the arc throu
 
 The units and thresholds are the kit's: delays from 50% to 50%, slews from 20% to 80%, times in ns, capacitance in pF, energy in pJ and leakage in pW. Each cell declares VDD, VVDD and VSS as ``pg_pin`` groups.
 
+Pulse generators
+----------------
+
+A cell whose ``[[cell]]`` entry in ``signoff/ilkeep.toml`` has ``bench = "pulse"`` is characterised as a pulse generator, which today is ilkeep_pgen_1. Such a cell needs one input and one output, and its model needs no function. Every point of its table must give a full high pulse after the input rises. The output has to rise through 20, 50 and 80% of the supply, fall back through 80, 50 and 20%, and end within 1% of ground. After the input falls, the output has to stay below 20% and end within 1% of ground. If any point gives no full pulse, for example because the output stage cannot charge the load within the pulse, the characteriser names each such point with the highest level that the output reached and writes no file.
+
+A pulse generator has its own grid, with input slews of 0.01, 0.04, 0.1, 0.2 and 0.3 ns and loads of 1, 5, 10, 15 and 20 fF, and its Liberty gives those ends as the input's ``max_transition`` and the output's ``max_capacitance``. At 40 fF or at a 0.5 ns clock edge ilkeep_pgen_1 no longer reaches the rail at tt, because its chain's first inverter and its NAND switch at different input levels. Drive its clock with a slew of 0.3 ns or less and load it with four buffer branches or fewer.
+
+The Liberty marks the output with ``pulse_clock : rise_triggered_high_pulse`` and gives it no function. Its timing is two groups related to the input. A ``combinational_rise`` group with ``positive_unate`` holds the delay and slew of the output rising, and a ``combinational_fall`` group with ``negative_unate`` holds those of the output falling, both measured from the input's rise. The pulse width is the fall delay less the rise delay, and the Liberty gives it nowhere else. You need the two groups because no single group does both jobs. A ``non_unate`` group also lets OpenSTA time the output from the falling input, and without a generated clock on the output it then clocks a flop on the output from the falling edge of the input's clock. A ``rising_edge`` group makes the output the start of a data path, and OpenSTA then reports the flops on the output as unclocked. With the two groups, OpenSTA carries the clock through the cell, both with and without a generated clock on the output.
+
+The internal power gives ``rise_power`` the energy of the pulse, less the load's C V\ :sup:`2`, and ``fall_power`` the energy of the falling input, which moves only the delay chain. A power tool that counts one rise and one fall of the output for each cycle of the input then has the energy of the whole cycle. The leakage has one state for each level of the input.
+
+``char/specify.py`` writes the rise and fall delays of the pulse as one path, ``(CLK => PL)``, and sets the model's ``specparam pulse_width`` to the fall delay less the rise delay at the same table point. Icarus applies the path delays only when you compile with ``-gspecify``, and the model then pulses at the Liberty's times. Without it, the output rises with no delay and stays high for the width. The datasheet gives the rise delay, the fall delay and the width at both corners.
+
+The sign-off does not simulate these tables again, because the pulse bench stands in for the cell's logic and arcs. The comparison with a plain ngspice run in ``tests/python/test_char_pulse.py`` is therefore the only second measurement of them.
+
 Verilog and datasheets
 ----------------------
 
@@ -83,4 +98,4 @@ A transient of the schematic flop (ilkeep_rsdpffa_1) over 5 ns at a 1 ps step ta
 Checks
 ------
 
-The sign-off simulates every table again at one grid point and at its sharpest bends, and compares capacitance, leakage and energy. The characteriser's own tests in ``tests/python`` hold its measurements to cases just past each threshold, its worst-value picks to unequal values in both orders, and its readers to missing and garbled inputs. Two figures are also compared with a second measurement. The rise delay at 150 ps and 20 fF is compared with a plain ngspice ``.meas`` in a deck of the study runner, within 2%, and the input capacitance is compared with the gate oxide capacitance of both gates plus the extracted wiring of the pin. The input capacitance comes to about 0.72 of that hand figure, because each channel exists over only part of the swing, and the test accepts 0.55 to 1.1.
+The sign-off simulates every table again at one grid point and at its sharpest bends, and compares capacitance, leakage and energy. The characteriser's own tests in ``tests/python`` hold its measurements to cases just past each threshold, its worst-value picks to unequal values in both orders, and its readers to missing and garbled inputs. The pulse generator's tests also read OpenSTA's and Yosys's view of a written pulse, and run its Verilog model in Icarus. Some figures are also compared with a second measurement. The inverter's rise delay at 150 ps and 20 fF is compared with a plain ngspice ``.meas`` in a deck of the study runner, within 2%, and the input capacitance is compared with the gate oxide capacitance of both gates plus the extracted wiring of the pin. The input capacitance comes to about 0.72 of that hand figure, because each channel exists over only part of the swing, and the test accepts 0.55 to 1.1. The pulse generator's rise delay, fall delay and width at 40 ps and 5 fF are compared with a plain ngspice ``.meas`` at tt, within 2%.

@@ -33,7 +33,7 @@ Findings
      - The pulse generator settles to PL = 0 for every input, so no Liberty function passes the logic walk and its arcs have no static function.
      - high
      - The cell runs with ``bench = "pulse"`` and a written reason. The binding pulse rows at both corners stand in for logic and arcs, and Liberty marks PL as a pulse clock for STA.
-     - pulse_margin, not built yet
+     - pulse_margin, met at 1.82 at tt and 1.94 at slow_hot with the extracted generator and the flops' schematics, and pending until the flops are drawn
    * - DR5
      - With only the header off, VVDD stays at 0.8 to 1.0 V under one flop, and even 200 ns at 0 V leaves a latch on VVDD enough charge to recover. The retention bench would pass a latch wired to VVDD.
      - high
@@ -63,7 +63,7 @@ Findings
      - In this kit a longer NMOS leaks more, from 2.9 pA at L = 0.13 um to 32 pA at 0.5 um for a 0.15 um wide device at tt. A long latch PMOS kept the pass devices from writing the latch at slow_hot.
      - medium
      - The sizing study sweeps length for each device type and shows the write at slow_hot with the chosen latch.
-     - the length sweep and the sizing alternatives of the retention flop sizing study, which also give the least capture width at slow_hot with the chosen latch. pulse_margin is not built yet
+     - the length sweep and the sizing alternatives of the retention flop sizing study, which also give the least capture width at slow_hot with the chosen latch, and pulse_margin, which the pulse bench meets at slow_hot with the flops' schematics
    * - DR11
      - The sign-off simulates neither RETN recovery and removal to PL nor a min_pulse_width given as an attribute. A fixed bisection whose ends do not straddle returns an end point without any error.
      - medium
@@ -73,7 +73,7 @@ Findings
      - The chain accepts even a 3 ns pulse at tt, so bounding the pulse by what the chain accepts limits nothing, and every Q path inherits the pulse width as hold time.
      - low
      - The pulse width lies between 1.3 and 2.5 times the least width that both flops capture.
-     - pulse_margin, not built yet
+     - pulse_margin, met at 1.82 at tt and 1.94 at slow_hot with the extracted generator and the flops' schematics, and pending until the flops are drawn
    * - DR13
      - The platform's power grid draws 0.44 um Metal1 rails at a 7.56 um pitch, which break M1.b and M1.e beside the first signal track of this template.
      - medium

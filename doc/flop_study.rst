@@ -484,9 +484,70 @@ The sign-off plants each fault in a copy of the project, rebuilds the views with
 
 The latch supply fault in the layout wiring comes with the layout of variant A.
 
+Pulse generator
+---------------
+
+ilkeep_pgen_1 makes PL = CLK AND NOT(DLY), where DLY is CLK delayed and inverted by a chain of five inverters, with a NAND2 and an output inverter. Every device is on VVDD. The chain sets the width, so its inverters are long, and the output inverter has two fingers, so that the pulse reaches the rail into the four buffer branches of a bank.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Role
+     - W (um)
+     - L (um)
+   * - MC1N to MC5N, MC1P to MC5P
+     - delay chain
+     - 0.30
+     - 0.22
+   * - MNC, MND
+     - NAND2 NMOS stack
+     - 0.48
+     - 0.13
+   * - MPC, MPD
+     - NAND2 PMOS
+     - 0.72
+     - 0.13
+   * - MON, MOP
+     - output inverter, two fingers each
+     - 0.96, 1.44
+     - 0.13
+
+The pulse bench (``benches/pulse.sp``) drives CLK through a kit 4x buffer into the extracted generator, whose PL drives four kit sg13g2_buf_2 that stand in for ilkeep_buf_2. Each buffer drives 10 fF of wire in four pieces and the PL pins of two flops of each variant. The width is taken at half the supply at each pin of the first branch, after the first pulse. The least capture width is found on a copy of the branch driven by an ideal pulse, with each flop written first to the opposite state. Each of the four cases (each variant capturing 1 and 0) is bisected 8 times after both ends are checked to straddle, and its width is taken at the pin in the same way. The margin is the pin width over the greatest of the four least widths.
+
+These least widths are larger than those of the sizing study above, because the study gives the flat top of an ideal pulse behind a 4x buffer, and the bench gives the width at half the supply behind a loaded 2x buffer. The figures below are from ``signoff run signoff/ilkeep.toml`` on the commit that added the generator, with the generator extracted and the flops on their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+   * - pulse width at the flop pins (ps)
+     - 240.4
+     - 389.2
+   * - least capture width, A capturing 1 (ps)
+     - 132.0
+     - 200.6
+   * - least capture width, A capturing 0 (ps)
+     - 115.7
+     - 180.9
+   * - least capture width, B capturing 1 (ps)
+     - 122.5
+     - 190.9
+   * - least capture width, B capturing 0 (ps)
+     - 106.8
+     - 166.7
+   * - capture margin (1.3 to 2.5)
+     - 1.82
+     - 1.94
+
+The generator is 9.60 by 2.94 um (28.2 um2). A test of the project (``tests/python/test_pulse_crosscheck.py``) compares the width that the bench's script reads with ngspice's own measure in a plain run of the same branch at tt, within 2%.
+
 Open points
 -----------
 
 - PL to Q is 196 ps (A) and 183 ps (B) at tt, against about 205 ps CLK to Q for sg13g2_sdfrbpq_1 at 10 fF in the kit's Liberty. The compare rows ask for 0.8 of the kit flop, so they are likely to miss. The latch resolves only after the pass devices have pulled one side low, and a wider latch PMOS, which the island would hold, made PL to Q no faster (the alternative "latch PMOS W 0.30").
-- The least capture width is measured with sharp PL edges. In a probe, a variant A flop whose buffer carried 45 fF more than its neighbour's missed a capture at tt at the widest pulse, so the pulse bench must measure capture with the real edges of a buffer branch.
+- The least capture width is measured with sharp PL edges in the sizing study. In a probe, a variant A flop whose buffer carried 45 fF more than its neighbour's missed a capture at tt at the widest pulse. The pulse bench now measures capture behind a loaded buffer branch, but its ideal source still gives edges at the pins that are about 8 ps faster at tt than the generator's.
+- The chain bench's ideal pulse, 135 ps at tt and 280 ps at slow_hot, was set as the widest that the pulse rule allows from the sizing study's least capture widths. Measured at the pins as the pulse bench does, the rule allows up to 330 ps at tt and 501 ps at slow_hot, and the hold margin at those widths is not measured yet.
 - The header's share of the standby current, and the leakage rows per bit, come with ilkeep_hdrsw_4.

@@ -17,12 +17,17 @@ module ilkeep_pgen_1 (
 `else
     wire powered = 1'b1;
 `endif
-    specparam pulse_width = 0;
+    specparam pulse_width = 0.248;  // fall less rise delay to PL
     reg delayed;
     initial delayed = 1'b0;
     always @(CLK)
         delayed <= #(pulse_width) CLK;
 
     assign PL = powered ? CLK & !delayed : 1'bx;
+
+    specify
+        // ilkeep_tt_1p20V_25C.lib at 0.04 ns slew and 0.005 pF load, written by char/specify.py
+        (CLK => PL) = (0.099, 0.347);
+    endspecify
 endmodule
 `endcelldefine

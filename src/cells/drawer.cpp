@@ -36,6 +36,12 @@ Plan& Plan::contact(const std::string& net, int column, double y_um)
     return *this;
 }
 
+Plan& Plan::bar(const std::string& net, int first, int last, double y_um)
+{
+    bars.push_back({net, first, last, geometry::from_um(y_um)});
+    return *this;
+}
+
 Plan& Plan::wire1(const std::string& net, double y_um, Anchor from, Anchor to)
 {
     metal1.push_back({net, geometry::from_um(y_um), from, to});
@@ -79,6 +85,7 @@ constexpr Coord pad_poly_half = rules::Cnt_a / 2 + rules::Cnt_d;
 constexpr Coord pad_metal_half_x = rules::Cnt_a / 2 + rules::M1_c1;
 constexpr Coord pad_metal_half_y = rules::Cnt_a / 2;
 constexpr Coord wire1_half = rules::M1_a / 2;
+constexpr Coord bar_half = rules::Gat_a / 2;
 constexpr Coord wire2_half = rules::Mn_a / 2;
 constexpr Coord landing_half_x = rules::V1_a / 2 + rules::V1_c1;
 constexpr Coord landing1_half_y = rules::V1_a / 2 + rules::V1_c;
@@ -563,6 +570,23 @@ void Drawer::build_poly()
         piece->y1 = std::max(piece->y1, contact.y + pad_poly_half);
     }
 
+    // Stretch the gates of each bar over it
+    for (const auto& bar : plan_.bars) {
+        if (bar.first < 0 || bar.last >= columns_ || bar.first >= bar.last)
+            refuse("bar of " + bar.net + ": columns " + std::to_string(bar.first) + " to " + std::to_string(bar.last) +
+                   " do not lie in the plan");
+        for (int column = bar.first; column <= bar.last; ++column) {
+            PolyPiece* piece = nullptr;
+            for (auto& candidate : poly_[column])
+                if (candidate.net == bar.net)
+                    piece = &candidate;
+            if (!piece)
+                refuse("bar of " + bar.net + ": " + column_text(column) + " has no gate of " + bar.net);
+            piece->y0 = std::min(piece->y0, bar.y - bar_half);
+            piece->y1 = std::max(piece->y1, bar.y + bar_half);
+        }
+    }
+
     // Keep split gates of one column apart
     for (int column = 0; column < columns_; ++column) {
         auto& pieces = poly_[column];
@@ -573,6 +597,12 @@ void Drawer::build_poly()
                        " come closer than Gat.b");
         for (const auto& piece : pieces) {
             bool contacted = false;
+            for (const auto& contact : plan_.gate_contacts)
+                for (const auto& bar : plan_.bars) {
+                    bool barred = bar.net == piece.net && column >= bar.first && column <= bar.last;
+                    contacted = contacted || (barred && contact.net == bar.net && contact.column >= bar.first &&
+                                              contact.column <= bar.last);
+                }
             for (const auto& contact : plan_.gate_contacts)
                 contacted = contacted || (contact.column == column && contact.net == piece.net);
             if (!contacted)
@@ -1179,6 +1209,13 @@ std::unique_ptr<geometry::Cell> Drawer::draw()
     for (int column = 0; column < columns_; ++column)
         for (const auto& piece : poly_[column])
             items.push_back({layers::poly(), {x_[column], piece.y0, x_[column] + piece.length, piece.y1}, piece.net});
+    for (const auto& bar : plan_.bars) {
+        Coord right = x_[bar.last];
+        for (const auto& piece : poly_[bar.last])
+            if (piece.net == bar.net)
+                right += piece.length;
+        items.push_back({layers::poly(), {x_[bar.first], bar.y - bar_half, right, bar.y + bar_half}, bar.net});
+    }
 
     struct Vertical {
         Coord x = 0;
@@ -1628,6 +1665,13 @@ std::unique_ptr<geometry::Cell> Drawer::draw()
             if (active.layer == layers::activ() && distance(pad, active.rect) < rules::Gat_d)
                 refuse("the gate contact of " + contact.net + " in " + column_text(contact.column) +
                        " comes within Gat.d of an active");
+    }
+
+    for (const auto& bar : plan_.bars) {
+        Rect strip{x_[bar.first] + offset_, bar.y - bar_half, x_[bar.last] + offset_, bar.y + bar_half};
+        for (const auto& active : placed)
+            if (active.layer == layers::activ() && distance(strip, active.rect) < rules::Gat_d)
+                refuse("the bar of " + bar.net + " from " + column_text(bar.first) + " comes within Gat.d of an active");
     }
 
     // Join each net's conductors and refuse a net in pieces

@@ -44,6 +44,14 @@ struct Via {
     Coord y = 0;
 };
 
+// Poly across the gap between the bands, joining the gates of one net in a span of columns
+struct Bar {
+    std::string net;
+    int first = 0;
+    int last = 0;
+    Coord y = 0;
+};
+
 struct PinAccess {
     std::string net;
     Coord y = 0;
@@ -69,12 +77,14 @@ struct Plan {
     // Distance from the previous column's gate, where the plan sets it rather than the rules
     std::map<int, Coord> pitches;
     std::vector<GateContact> gate_contacts;
+    std::vector<Bar> bars;
     std::vector<Run> metal1;
     std::vector<Run> metal2;
     std::vector<Via> vias;
     std::vector<PinAccess> pins;
 
     Plan& contact(const std::string& net, int column, double y_um);
+    Plan& bar(const std::string& net, int first, int last, double y_um);
     Plan& wire1(const std::string& net, double y_um, Anchor from, Anchor to);
     Plan& wire2(const std::string& net, double y_um, Anchor from, Anchor to);
     Plan& via(const std::string& net, Anchor at, double y_um);

@@ -48,26 +48,33 @@ Plan tap_plan()
 Plan pulse_generator_plan()
 {
     Plan plan;
-    plan.lower = "N1 MC1N VSS MC2N N2 | VSS MC3N N3 | VSS MC4N N4 | VSS MC5N DLY | VSS MND ~X MNC PLN | VSS MON PL";
-    plan.upper = "N1 MC1P VVDD MC2P N2 | VVDD MC3P N3 | VVDD MC4P N4 | VVDD MC5P DLY | VVDD MPD PLN MPC VVDD MOP PL";
+    plan.lower = "N1 MC1N VSS MC2N N2 | VSS MC3N N3 | VSS MC4N N4 | VSS MC5N DLY | VSS MND ~X MNC PLN | "
+                 "VSS MON PL MON VSS";
+    plan.upper = "N1 MC1P VVDD MC2P N2 | VVDD MC3P N3 | VVDD MC4P N4 | VVDD MC5P DLY | "
+                 "VVDD MPD PLN MPC VVDD MOP PL MOP VVDD";
 
     // Run the chain's nets below CLK, whose Metal2 crosses the chain
     plan.contact("CLK", 0, 1.26).contact("CLK", 6, 1.26);
     plan.wire2("CLK", 1.26, gate(0), gate(6));
-    const char* chain[] = {"N1", "N2", "N3", "N4", "DLY"};
-    for (int stage = 0; stage < 5; ++stage) {
+    const char* chain[] = {"N1", "N2", "N3", "N4"};
+    for (int stage = 0; stage < 4; ++stage) {
         plan.contact(chain[stage], stage + 1, 0.86);
         plan.wire1(chain[stage], 0.86, line(stage == 0 ? 0 : stage + 1, stage == 0 ? 1 : -1), gate(stage + 1));
     }
 
-    // Join PLN's drains to the output inverter's gate below the CLK landing
-    plan.contact("PLN", 7, 0.86);
-    plan.wire1("PLN", 0.86, line(6), gate(7));
-    plan.wire1("PLN", 0.86, line(7, -1), gate(7));
+    // Take DLY above the NAND's NMOS, which is wider than the chain's
+    plan.contact("DLY", 5, 1.26);
+    plan.wire1("DLY", 1.26, line(5, -1), gate(5));
+
+    // Join PLN's drains below the CLK landing, reach the output inverter above the NMOS, and join its two
+    // gates with poly under PL
+    plan.wire1("PLN", 0.86, line(6), line(7, -1));
+    plan.contact("PLN", 7, 1.26);
+    plan.wire1("PLN", 1.26, line(7, -1), gate(7));
+    plan.bar("PLN", 7, 8, 1.26);
 
     plan.pin("CLK", 1.26, gate(0));
     plan.pin("PL", 1.26, line(8));
-    plan.pin("PL", 2.10, line(8));
     return plan;
 }
 

@@ -110,6 +110,17 @@ def test_leakage_is_taken_off_the_energy():
     assert abs(measure.energy(table, {"i(vsupply_vvdd)": VDD}, 0.0, STOP, 0.0, VDD, False)) < 1e-9 * FF
 
 
+def test_ringing_supply_current_is_not_taken_as_leakage():
+    # Alternate the current by 1 uA from one 1 ps sample to the next, as trapezoidal integration leaves it
+    times = [index * PS for index in range(201)]
+    current = [1e-6 * (-1) ** index for index in range(201)]
+    table = Table("synthetic", times, {"time": times, "i(vsupply_vvdd)": current})
+    found = measure.energy(table, {"i(vsupply_vvdd)": VDD}, 0.0, STOP, 0.0, VDD, False)
+    swing = 1e-6 * VDD * STOP
+    print(f"energy {found / FF:.6f} fJ against {swing / FF:.3f} fJ of one sample taken as leakage")
+    assert abs(found) < 1e-3 * swing
+
+
 def test_pin_capacitance_is_charge_over_swing():
     times = [0.0, 10 * PS, 30 * PS, STOP]
     table = Table("synthetic", times, {"time": times, "i(vpin)": [0.0, -2.4e-4, 0.0, 0.0]})

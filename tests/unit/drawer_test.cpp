@@ -149,6 +149,23 @@ TEST(Drawer, NetInTwoPiecesIsRefused)
     EXPECT_TRUE(names_all(message, {"test_pair", "net A", "2 pieces"}));
 }
 
+TEST(Drawer, BarJoinsGatesAndRefusesAColumnOfAnotherNet)
+{
+    Circuit circuit = circuit_of("test_pair", {nmos("MN1", "Y", "A", "VSS"), nmos("MN2", "Y", "A", "VSS")});
+    Plan plan;
+    plan.lower = "VSS MN1 Y MN2 VSS";
+    plan.contact("A", 0, 1.26).bar("A", 0, 1, 1.26);
+    auto cell = draw_plan(circuit, plan, real_row());
+    int contacts = 0;
+    for (const auto& shape : cell->on_layer(layers::contact()))
+        contacts += shape.rect.centre().y == 1260;
+    EXPECT_EQ(contacts, 1);
+
+    std::string message = runtime_error_of([&] { draw_plan(parallel_pair(), plan, real_row()); });
+    std::cout << "refused: " << message << "\n";
+    EXPECT_TRUE(names_all(message, {"test_pair", "bar of A", "column 1"}));
+}
+
 // A gate between an uncontacted neighbour and a strap that crosses the gap between the bands
 
 Circuit stack_with_output()
@@ -206,6 +223,7 @@ Plan island_plan()
     plan.upper = ". | . | VVDD MPS Z | +VVDD";
     plan.islands.push_back({0, 1, 0, 1});
     plan.contact("G", 1, 1.40).contact("H", 2, 1.30);
+    plan.wire1("VDD", 0.98, line(0), line(1, 1));
     return plan;
 }
 

@@ -11,7 +11,7 @@ This release draws the cells below, with the sizes of the LEF that `make` writes
 | Cell | Function | Size (um) |
 |---|---|---|
 | ilkeep_inv_1 | Y = !A | 1.44 x 2.94 |
-| ilkeep_pgen_1 | PL pulses high on each rising CLK | 8.16 x 2.94 |
+| ilkeep_pgen_1 | PL pulses high on each rising CLK | 9.60 x 2.94 |
 | ilkeep_tap | ties the NWell strip to VVDD and the substrate to VSS | 1.44 x 2.94 |
 
 These cells have Liberty at tt and slow_hot and a datasheet in `doc/datasheets`. The pulse generator makes PL = CLK AND NOT(CLK delayed through five inverters), and `doc/flop_study.rst` gives the width of its pulse at the flops' pins. The two retention flops, `ilkeep_rsdpffa_1` (variant A) and `ilkeep_rsdpffb_1` (variant B, whose reset path has no retention device P3), have a schematic and a Verilog model but no layout yet, so `make` writes their CDL and Verilog and no GDS, LEF or Liberty. Their specs give the `variant` and the options `scan` and `clear`, each 0 or 1. `doc/flop_study.rst` gives their circuit, their sizes and the runs behind them.

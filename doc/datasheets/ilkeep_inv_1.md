@@ -10,7 +10,7 @@ The cell gives Y = !A.
 
 | Pin | Direction | Function or use | Capacitance at tt (fF) | Capacitance at slow_hot (fF) |
 |---|---|---|---|---|
-| A | input |  | 2.13 | 2.05 |
+| A | input |  | 2.12 | 2.04 |
 | Y | output | !A |  |  |
 | VDD | supply | always-on supply |  |  |
 | VVDD | supply | switched supply |  |  |
@@ -28,11 +28,11 @@ Delay and output slew from A to Y at an input slew of 40 ps, in ps.
 
 | Load (fF) | Rise delay tt | Fall delay tt | Rise slew tt | Fall slew tt | Rise delay slow_hot | Fall delay slow_hot | Rise slew slow_hot | Fall slew slow_hot |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 30.1 | 28.5 | 18.1 | 15.2 | 39.1 | 37.6 | 23.2 | 19.6 |
-| 5 | 48.1 | 43.7 | 38.9 | 30.3 | 66.7 | 61.9 | 60.1 | 50.1 |
-| 20 | 112.5 | 96.3 | 130.8 | 100.8 | 167.3 | 150.5 | 202.8 | 169.1 |
-| 60 | 282.8 | 235.5 | 376.8 | 290.3 | 433.9 | 385.3 | 583.2 | 486.4 |
-| 150 | 665.6 | 548.4 | 930.1 | 716.6 | 1033.2 | 913.3 | 1439.1 | 1200.2 |
+| 1 | 30.0 | 28.5 | 18.1 | 15.2 | 39.1 | 37.5 | 23.2 | 19.6 |
+| 5 | 48.0 | 43.7 | 38.9 | 30.3 | 66.6 | 61.9 | 60.1 | 50.1 |
+| 20 | 112.4 | 96.3 | 130.8 | 100.8 | 167.2 | 150.5 | 202.7 | 169.1 |
+| 60 | 282.8 | 235.5 | 376.8 | 290.3 | 433.8 | 385.3 | 583.2 | 486.3 |
+| 150 | 665.6 | 548.4 | 930.1 | 716.6 | 1033.1 | 913.2 | 1439.1 | 1200.2 |
 
 ## Leakage
 
