@@ -1,6 +1,5 @@
 // Plan drawer
 #include <algorithm>
-#include <functional>
 #include <limits>
 #include <map>
 #include <numeric>
@@ -75,7 +74,6 @@ Plan& Plan::pitch(int column, double pitch_um)
 namespace {
 
 constexpr Coord grid = rules::grid_nm;
-constexpr Coord unset = std::numeric_limits<Coord>::min();
 
 // Diffusion from a gate to the far side of its end contact
 constexpr Coord end_diffusion = rules::Cnt_f + rules::Cnt_a + rules::Cnt_c;
@@ -138,18 +136,6 @@ struct PolyPiece {
     Coord length = 0;
     Coord y0 = 0;
     Coord y1 = 0;
-    std::vector<Band> bands;
-};
-
-struct Feature {
-    std::string net;
-    Coord x0 = 0;
-    Coord x1 = 0;
-    Coord y0 = 0;
-    Coord y1 = 0;
-    // Column whose gate fixes this feature's x, or -1 for a contact that a gap centres
-    int column = -1;
-    bool centred = false;
 };
 
 struct ContactLine {
@@ -220,7 +206,7 @@ private:
     Coord slot_length(int column, Band band) const;
     std::optional<Coord> anchor_x(const Anchor& anchor, const std::string& net, const std::vector<ContactLine>& lines,
                                   const std::string& what) const;
-    const PolyPiece* piece_at(int column, const std::string& net, Coord y) const;
+    const PolyPiece* piece_at(int column, const std::string& net) const;
     Coord pad_centre(std::size_t contact) const;
     bool in_island(int column) const;
     bool in_cut(int column) const;
@@ -542,12 +528,11 @@ void Drawer::build_poly()
                 if (piece.net == slot.device->gate && piece.length == slot.length) {
                     piece.y0 = std::min(piece.y0, slot.y0 - rules::Gat_c);
                     piece.y1 = std::max(piece.y1, slot.y1 + rules::Gat_c);
-                    piece.bands.push_back(band);
                     joined = true;
                 }
             }
             if (!joined)
-                poly_[column].push_back({slot.device->gate, slot.length, slot.y0 - rules::Gat_c, slot.y1 + rules::Gat_c, {band}});
+                poly_[column].push_back({slot.device->gate, slot.length, slot.y0 - rules::Gat_c, slot.y1 + rules::Gat_c});
         }
     }
 
@@ -814,7 +799,7 @@ std::optional<Coord> Drawer::anchor_x(const Anchor& anchor, const std::string& n
     return std::nullopt;
 }
 
-const PolyPiece* Drawer::piece_at(int column, const std::string& net, Coord) const
+const PolyPiece* Drawer::piece_at(int column, const std::string& net) const
 {
     for (const auto& piece : poly_[column])
         if (piece.net == net)
@@ -825,7 +810,7 @@ const PolyPiece* Drawer::piece_at(int column, const std::string& net, Coord) con
 Coord Drawer::pad_centre(std::size_t contact) const
 {
     const auto& gate_contact = plan_.gate_contacts[contact];
-    const PolyPiece* piece = piece_at(gate_contact.column, gate_contact.net, gate_contact.y);
+    const PolyPiece* piece = piece_at(gate_contact.column, gate_contact.net);
     return snap_down(x_[gate_contact.column] + piece->length / 2) + pad_shift_[contact];
 }
 
@@ -934,7 +919,7 @@ void Drawer::place()
             for (std::size_t i = 0; i < plan_.gate_contacts.size(); ++i) {
                 const auto& contact = plan_.gate_contacts[i];
                 int column = contact.column;
-                const PolyPiece* piece = piece_at(column, contact.net, contact.y);
+                const PolyPiece* piece = piece_at(column, contact.net);
                 Coord centre = snap_down(x_[column] + piece->length / 2);
 
                 // Take a via on this gate's Metal1 into the pad's footprint
@@ -1258,7 +1243,7 @@ std::unique_ptr<geometry::Cell> Drawer::draw()
         const auto& contact = plan_.gate_contacts[i];
         Coord centre = pad_centre(i);
         Rect cut{centre - rules::Cnt_a / 2, contact.y - rules::Cnt_a / 2, centre + rules::Cnt_a / 2, contact.y + rules::Cnt_a / 2};
-        const PolyPiece* piece = piece_at(contact.column, contact.net, contact.y);
+        const PolyPiece* piece = piece_at(contact.column, contact.net);
         Rect pad = cut.expanded(rules::Cnt_d, rules::Cnt_d);
         pad = pad.united({x_[contact.column], pad.y0, x_[contact.column] + piece->length, pad.y1});
         items.push_back({layers::poly(), pad, contact.net});
@@ -1279,12 +1264,12 @@ std::unique_ptr<geometry::Cell> Drawer::draw()
     }
 
     // Strap each island tie to the VDD line
-    std::vector<std::pair<Coord, Coord>> island_ties;
+    std::vector<std::pair<Coord, int>> island_ties;
     for (const auto& line : lines)
         if (line.band == Band::Island && line.tie)
             island_ties.push_back({line.x + rules::Cnt_a / 2, line.gap});
 
-    // Resolve the wires' anchors; tracks are resolved at the end, after the cell's width is known
+    // Resolve the wires' anchors
     struct Drawn {
         std::string net;
         Coord y = 0;
@@ -1311,9 +1296,8 @@ std::unique_ptr<geometry::Cell> Drawer::draw()
         vertical(x, anchor_half(via.at), via.net).add(via.y - landing1_half_y, via.y + landing1_half_y);
     }
     for (const auto& [x, gap] : island_ties) {
-        (void)gap;
         vertical(x, rules::Cnt_a / 2, "VDD").add(row_.vdd_line_y - landing1_half_y, row_.vdd_line_y + landing1_half_y);
-        vias.push_back({"VDD", line(static_cast<int>(gap), 0), row_.vdd_line_y});
+        vias.push_back({"VDD", line(gap, 0), row_.vdd_line_y});
     }
     for (std::size_t i = 0; i < plan_.gate_contacts.size(); ++i) {
         const auto& contact = plan_.gate_contacts[i];
