@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import os
+import shutil
 import subprocess
 import tomllib
 from pathlib import Path
@@ -17,6 +18,18 @@ NM_PER_UM = 1000
 
 def nm(value_um: float) -> int:
     return round(value_um * NM_PER_UM)
+
+
+def copy_views(target: Path, cells: list[str]) -> Path:
+    """The built views of some cells, copied into a build folder of the test's own."""
+    for cell in cells:
+        for folder, suffix in (("cdl", "cdl"), ("verilog", "v"), ("lef", "lef"), ("extracted", "spice")):
+            source = REPO / "build" / folder / f"{cell}.{suffix}"
+            if not source.is_file():
+                pytest.fail(f"{source} is missing; run make first")
+            (target / folder).mkdir(parents=True, exist_ok=True)
+            shutil.copy(source, target / folder)
+    return target
 
 
 def files_under(folder: Path) -> list[Path]:

@@ -13,6 +13,7 @@ REPO = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPO))
 sys.path.insert(0, str(REPO / "study"))
 
+from conftest import copy_views  # noqa: E402
 from char import characterise, datasheet, liberty, logic, measure, simulate, specify, views  # noqa: E402
 from char.characterise import ArcModel, CellModel  # noqa: E402
 from char.measure import MeasureError, Table  # noqa: E402
@@ -385,13 +386,7 @@ def test_pulse_generators_come_from_the_sign_off_configuration():
 
 def inverter_as_pulse(tmp_path: Path) -> tuple[Path, Path]:
     """The inverter's built views and a configuration that gives it the pulse bench."""
-    build = tmp_path / "build"
-    for folder, suffix in (("cdl", "cdl"), ("verilog", "v"), ("lef", "lef"), ("extracted", "spice")):
-        source = BUILD / folder / f"ilkeep_inv_1.{suffix}"
-        if not source.is_file():
-            pytest.fail(f"{source} is missing; run make first")
-        (build / folder).mkdir(parents=True, exist_ok=True)
-        shutil.copy(source, build / folder)
+    build = copy_views(tmp_path / "build", ["ilkeep_inv_1"])
     config = tmp_path / "signoff.toml"
     config.write_text('[[cell]]\nname = "ilkeep_inv_1"\nbench = "pulse"\nreason = "test"\n')
     return build, config

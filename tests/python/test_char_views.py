@@ -12,6 +12,7 @@ import pytest
 REPO = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPO))
 
+from conftest import copy_views  # noqa: E402
 from char import datasheet, liberty, logic, simulate, specify, views  # noqa: E402
 from char.liberty import Group, LibertyError  # noqa: E402
 from char.logic import LogicError  # noqa: E402
@@ -20,18 +21,6 @@ from char.views import ViewError  # noqa: E402
 BUILD = REPO / "build"
 TYPICAL = REPO / "lib" / "ilkeep_tt_1p20V_25C.lib"
 CELL = "ilkeep_inv_1"
-
-
-def copy_views(target: Path, cells: list[str]) -> Path:
-    """The built views of some cells, copied into a build folder of the test's own."""
-    for cell in cells:
-        for folder, suffix in (("cdl", "cdl"), ("verilog", "v"), ("lef", "lef"), ("extracted", "spice")):
-            source = BUILD / folder / f"{cell}.{suffix}"
-            if not source.is_file():
-                pytest.fail(f"{source} is missing; run make first")
-            (target / folder).mkdir(parents=True, exist_ok=True)
-            shutil.copy(source, target / folder)
-    return target
 
 
 # Functions
