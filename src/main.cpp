@@ -58,7 +58,7 @@ int main(int argc, char** argv)
             ilkeep::Circuit circuit = ilkeep::build_circuit(spec);
 
             // Draw and abstract only the families that have a layout builder
-            bool layout = ilkeep::cells::has_layout(circuit.family);
+            bool layout = ilkeep::cells::has_layout(circuit.family, spec.variant);
             if (layout) {
                 auto cell = ilkeep::cells::build_cell(circuit, spec, row);
                 std::ostringstream gds(std::ios::binary);

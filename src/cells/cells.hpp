@@ -12,8 +12,8 @@
 
 namespace ilkeep::cells {
 
-// Tell whether a family has a layout builder yet
-bool has_layout(const std::string& family);
+// Tell whether a family, or one variant of it, has a layout plan yet
+bool has_layout(const std::string& family, const std::string& variant = "");
 
 // Draw a cell's layout from its family's plan; throws std::runtime_error naming the spec and the rule.
 std::unique_ptr<geometry::Cell> build_cell(const Circuit& circuit, const CellSpec& spec, const RowTemplate& row);
@@ -29,5 +29,6 @@ std::vector<Coord> metal2_tracks(const RowTemplate& row, Coord width);
 Plan inverter_plan(const Circuit& circuit, const CellSpec& spec);
 Plan tap_plan();
 Plan pulse_generator_plan();
+Plan retention_flop_plan(const Circuit& circuit, const CellSpec& spec);
 
 }  // namespace ilkeep::cells

@@ -29,6 +29,11 @@ Anchor line(int gap, int side)
     return {Anchor::Kind::Line, gap, side};
 }
 
+Anchor between(int gap)
+{
+    return {Anchor::Kind::Between, gap, 0};
+}
+
 Plan& Plan::contact(const std::string& net, int column, double y_um)
 {
     gate_contacts.push_back({net, column, geometry::from_um(y_um)});
@@ -75,9 +80,6 @@ namespace {
 
 constexpr Coord grid = rules::grid_nm;
 
-// Diffusion from a gate to the far side of its end contact
-constexpr Coord end_diffusion = rules::Cnt_f + rules::Cnt_a + rules::Cnt_c;
-constexpr Coord contacted_gap = 2 * rules::Cnt_f + rules::Cnt_a;
 constexpr Coord tie_width = rules::Cnt_a + 2 * rules::Cnt_c;
 constexpr Coord pad_poly_half = rules::Cnt_a / 2 + rules::Cnt_d;
 constexpr Coord pad_metal_half_x = rules::Cnt_a / 2 + rules::M1_c1;
@@ -129,7 +131,48 @@ struct Slot {
     Coord length = 0;
     Coord y0 = 0;
     Coord y1 = 0;
+    // Range of a contact beside the gate, wider than the device where the device is narrower than a contact
+    Coord pad_y0 = 0;
+    Coord pad_y1 = 0;
 };
+
+bool covers(const Slot& slot, Coord y0, Coord y1)
+{
+    return y0 >= slot.y0 && y1 <= slot.y1;
+}
+
+// Distance from a gate's edge to a contact; a contact that overhangs the device needs its pad Gat.d from the gate
+Coord clearance(const Slot& slot, Coord y0, Coord y1)
+{
+    if (covers(slot, y0, y1))
+        return rules::Cnt_f;
+    return std::max<Coord>(rules::Cnt_f, rules::Gat_d + rules::Cnt_c);
+}
+
+// Diffusion from a gate to the far side of its end contact
+Coord end_extent(const Slot& slot)
+{
+    if (slot.kind != SlotKind::Device)
+        return 0;
+    return clearance(slot, slot.pad_y0, slot.pad_y1) + rules::Cnt_a + rules::Cnt_c;
+}
+
+// Range of the contacts in a diffusion that two devices share
+std::pair<Coord, Coord> shared_range(const Slot& left, const Slot& right)
+{
+    Coord y0 = std::max(left.y0, right.y0);
+    Coord y1 = std::min(left.y1, right.y1);
+    if (y1 - y0 >= tie_width)
+        return {y0, y1};
+    const Slot& narrow = left.width <= right.width ? left : right;
+    return {narrow.pad_y0, narrow.pad_y1};
+}
+
+Coord contacted_gap(const Slot& left, const Slot& right)
+{
+    auto [y0, y1] = shared_range(left, right);
+    return clearance(left, y0, y1) + rules::Cnt_a + clearance(right, y0, y1);
+}
 
 struct PolyPiece {
     std::string net;
@@ -160,6 +203,12 @@ struct Constraint {
     std::string reason;
 };
 
+// A pin that found no Metal2 track, and the gaps that may be widened for it, nearest first
+struct PinRoom {
+    std::string message;
+    std::vector<int> gaps;
+};
+
 class Drawer {
 public:
     Drawer(const Circuit& circuit, const Plan& plan, const RowTemplate& row)
@@ -187,6 +236,8 @@ private:
     std::vector<Coord> pad_shift_;
     Coord offset_ = 0;
     Coord width_ = 0;
+    // Pitch added after the rules' pitch, where a pin landing needs room for a Metal2 track
+    std::map<int, Coord> widening_;
 
     [[noreturn]] void refuse(const std::string& message) const
     {
@@ -202,6 +253,7 @@ private:
     void build_poly();
     void build_constraints();
     void place();
+    std::unique_ptr<geometry::Cell> draw_shapes();
     std::vector<ContactLine> contact_lines() const;
     Coord slot_length(int column, Band band) const;
     std::optional<Coord> anchor_x(const Anchor& anchor, const std::string& net, const std::vector<ContactLine>& lines,
@@ -400,16 +452,8 @@ void Drawer::check_nets()
                    std::to_string(seen->second) + " columns");
     }
 
-    // Refuse a column that mixes a tie with a device, or an island with the NMOS band
+    // Refuse a column that mixes an island with the NMOS band
     for (int column = 0; column < columns_; ++column) {
-        bool tie = false;
-        bool device = false;
-        for (Band band : all_bands) {
-            tie = tie || bands_[band][column].kind == SlotKind::Tie;
-            device = device || bands_[band][column].kind == SlotKind::Device;
-        }
-        if (tie && device)
-            refuse(column_text(column) + ": a tie and a device share the column");
         if (bands_[Band::Island][column].kind != SlotKind::Empty && bands_[Band::Lower][column].kind != SlotKind::Empty)
             refuse(column_text(column) + ": the island and the NMOS band overlap in one column");
         if (bands_[Band::Lower][column].kind == SlotKind::Tie)
@@ -469,31 +513,39 @@ void Drawer::size_slots()
             slot.width = slot.device->width / slot.device->fingers;
             slot.length = slot.device->length;
             std::string key = "devices." + slot.name + ".width";
-            if (slot.width < tie_width)
-                refuse(key + ": " + um_text(slot.width) + " um per finger in " + where +
-                       " is narrower than a contact with Cnt.c on both sides");
+            if (slot.width < rules::Act_a)
+                refuse(key + ": " + um_text(slot.width) + " um per finger in " + where + " is below Act.a");
             switch (band) {
             case Band::Lower:
                 slot.y0 = row_.nmos_bottom;
                 slot.y1 = slot.y0 + slot.width;
-                if (slot.y1 > row_.nmos_top_max)
-                    refuse(key + ": reaches above the NMOS band in " + where);
                 break;
             case Band::Upper:
-                slot.y1 = row_.pmos_top;
-                slot.y0 = slot.y1 - slot.width;
-                if (!slot.nmos && slot.y0 < row_.pmos_bottom_min)
-                    refuse(key + ": reaches below the PMOS band in " + where);
-                if (slot.nmos && in_island(column) && slot.y0 < row_.island_top_max + rules::NW_d)
-                    refuse(key + ": comes within NW.d of the island below it in " + where);
-                break;
             case Band::Island:
-                slot.y1 = row_.island_top_max - rules::NW_c;
+                slot.y1 = band == Band::Upper ? row_.pmos_top : row_.island_top_max - rules::NW_c;
                 slot.y0 = slot.y1 - slot.width;
-                if (slot.y0 < row_.island_bottom_min + rules::NW_c)
-                    refuse(key + ": is wider than the island band holds in " + where);
                 break;
             }
+
+            // Widen the diffusion around each contact of a device narrower than a contact
+            slot.pad_y0 = slot.y0;
+            slot.pad_y1 = slot.y1;
+            if (slot.width < tie_width && band == Band::Lower)
+                slot.pad_y1 = slot.y0 + tie_width;
+            else if (slot.width < tie_width)
+                slot.pad_y0 = slot.y1 - tie_width;
+
+            // Hold the diffusion and its contacts to the band
+            Coord bottom = std::min(slot.y0, slot.pad_y0);
+            Coord top = std::max(slot.y1, slot.pad_y1);
+            if (band == Band::Lower && top > row_.nmos_top_max)
+                refuse(key + ": reaches above the NMOS band in " + where);
+            if (band == Band::Upper && !slot.nmos && bottom < row_.pmos_bottom_min)
+                refuse(key + ": reaches below the PMOS band in " + where);
+            if (band == Band::Upper && slot.nmos && in_island(column) && bottom < row_.island_top_max + rules::NW_d)
+                refuse(key + ": comes within NW.d of the island below it in " + where);
+            if (band == Band::Island && bottom < row_.island_bottom_min + rules::NW_c)
+                refuse(key + ": is wider than the island band holds in " + where);
         }
     }
 }
@@ -505,17 +557,18 @@ void Drawer::build_poly()
     tie_column_.assign(columns_, false);
     for (int column = 0; column < columns_; ++column) {
         std::vector<Band> device_bands;
+        bool tie = false;
         for (Band band : all_bands) {
             const Slot& slot = bands_[band][column];
-            if (slot.kind == SlotKind::Tie) {
-                tie_column_[column] = true;
-                core_[column] = tie_width;
-            }
+            tie = tie || slot.kind == SlotKind::Tie;
             if (slot.kind == SlotKind::Device)
                 device_bands.push_back(band);
         }
-        if (tie_column_[column])
+        if (tie && device_bands.empty()) {
+            tie_column_[column] = true;
+            core_[column] = tie_width;
             continue;
+        }
         if (device_bands.empty())
             refuse(column_text(column) + ": the column is empty in every band");
 
@@ -560,15 +613,31 @@ void Drawer::build_poly()
         if (bar.first < 0 || bar.last >= columns_ || bar.first >= bar.last)
             refuse("bar of " + bar.net + ": columns " + std::to_string(bar.first) + " to " + std::to_string(bar.last) +
                    " do not lie in the plan");
+        // Pass over columns of other nets, whose gates the spacing check keeps Gat.b away
         for (int column = bar.first; column <= bar.last; ++column) {
             PolyPiece* piece = nullptr;
             for (auto& candidate : poly_[column])
                 if (candidate.net == bar.net)
                     piece = &candidate;
-            if (!piece)
+            if (!piece && (column == bar.first || column == bar.last))
                 refuse("bar of " + bar.net + ": " + column_text(column) + " has no gate of " + bar.net);
+            if (!piece)
+                continue;
             piece->y0 = std::min(piece->y0, bar.y - bar_half);
             piece->y1 = std::max(piece->y1, bar.y + bar_half);
+        }
+    }
+
+    // Keep the gates of a column that also holds a tie Gat.d from the tie
+    for (int column = 0; column < columns_; ++column) {
+        for (Band band : all_bands) {
+            const Slot& tie = bands_[band][column];
+            if (tie.kind != SlotKind::Tie || tie_column_[column])
+                continue;
+            for (const auto& piece : poly_[column])
+                if (piece.y1 + rules::Gat_d > tie.y0 && piece.y0 - rules::Gat_d < tie.y1)
+                    refuse(column_text(column) + ": the gate of " + piece.net + " comes within Gat.d of the " +
+                           tie.name + " tie in the " + band_name(band));
         }
     }
 
@@ -581,15 +650,27 @@ void Drawer::build_poly()
                 refuse(column_text(column) + ": the split gates of " + pieces[i - 1].net + " and " + pieces[i].net +
                        " come closer than Gat.b");
         for (const auto& piece : pieces) {
+            // Follow the bars of the piece's net to every column they join
+            std::set<int> reached{column};
+            for (bool grown = true; grown;) {
+                grown = false;
+                for (const auto& bar : plan_.bars) {
+                    if (bar.net != piece.net)
+                        continue;
+                    bool touches = false;
+                    for (int joined : reached)
+                        touches = touches || (joined >= bar.first && joined <= bar.last);
+                    if (!touches)
+                        continue;
+                    for (int joined = bar.first; joined <= bar.last; ++joined)
+                        for (const auto& other : poly_[joined])
+                            if (other.net == bar.net)
+                                grown = reached.insert(joined).second || grown;
+                }
+            }
             bool contacted = false;
             for (const auto& contact : plan_.gate_contacts)
-                for (const auto& bar : plan_.bars) {
-                    bool barred = bar.net == piece.net && column >= bar.first && column <= bar.last;
-                    contacted = contacted || (barred && contact.net == bar.net && contact.column >= bar.first &&
-                                              contact.column <= bar.last);
-                }
-            for (const auto& contact : plan_.gate_contacts)
-                contacted = contacted || (contact.column == column && contact.net == piece.net);
+                contacted = contacted || (reached.count(contact.column) && contact.net == piece.net);
             if (!contacted)
                 refuse(column_text(column) + ": the gate of " + piece.net + " has no contact");
         }
@@ -633,12 +714,13 @@ void Drawer::build_constraints()
                 std::string where = std::string(" in the ") + band_name(band);
                 if (left.kind == SlotKind::Device && left.joined_right && previous + 1 == column) {
                     if (left.right_contact)
-                        constraints_.push_back({previous, column, left_length + contacted_gap, "Cnt.f and Cnt.a" + where});
+                        constraints_.push_back(
+                            {previous, column, left_length + contacted_gap(left, slot), "Cnt.f and Cnt.a" + where});
                     else
                         constraints_.push_back({previous, column, left_length + rules::Gat_b, "Gat.b" + where});
                 } else {
-                    Coord left_end = left.kind == SlotKind::Tie ? 0 : end_diffusion;
-                    Coord right_end = slot.kind == SlotKind::Tie ? 0 : end_diffusion;
+                    Coord left_end = end_extent(left);
+                    Coord right_end = end_extent(slot);
                     Coord spacing = end_spacing(band, left, slot);
                     std::string rule = spacing == rules::Act_b ? "Act.b" : "pSD.c and pSD.d";
                     constraints_.push_back(
@@ -654,6 +736,32 @@ void Drawer::build_constraints()
         if (!tie_column_[column] && !tie_column_[column - 1])
             constraints_.push_back({column - 1, column, core_[column - 1] + rules::Gat_b, "Gat.b between the gates"});
 
+    // Keep each gate Gat.d from the ends of actives in other bands that it passes
+    for (int a = 0; a < columns_; ++a) {
+        for (const auto& piece : poly_[a]) {
+            for (Band band : all_bands) {
+                const Slot& own = bands_[band][a];
+                if (own.kind == SlotKind::Device && own.device->gate == piece.net)
+                    continue;
+                for (int b = 0; b < columns_; ++b) {
+                    const Slot& slot = bands_[band][b];
+                    if (b == a || slot.kind == SlotKind::Empty)
+                        continue;
+                    Coord low = slot.kind == SlotKind::Tie ? slot.y0 : std::min(slot.y0, slot.pad_y0);
+                    Coord high = slot.kind == SlotKind::Tie ? slot.y1 : std::max(slot.y1, slot.pad_y1);
+                    if (piece.y1 + rules::Gat_d <= low || piece.y0 - rules::Gat_d >= high)
+                        continue;
+                    Coord length = slot.kind == SlotKind::Tie ? tie_width : slot.length;
+                    std::string reason = "Gat.d from the gate of " + piece.net + " to the active of " + column_text(b);
+                    if (b < a && !(slot.kind == SlotKind::Device && slot.joined_right))
+                        constraints_.push_back({b, a, length + end_extent(slot) + rules::Gat_d, reason});
+                    if (b > a && !(slot.kind == SlotKind::Device && slot.joined_left))
+                        constraints_.push_back({a, b, piece.length + end_extent(slot) + rules::Gat_d, reason});
+                }
+            }
+        }
+    }
+
     // Keep the wells' rules around each island
     auto outer = [&](Band band, int column, bool right_side) {
         const Slot& slot = bands_[band][column];
@@ -661,7 +769,7 @@ void Drawer::build_constraints()
             return true;
         return right_side ? !slot.joined_right : !slot.joined_left;
     };
-    auto extent = [&](Band band, int column) { return bands_[band][column].kind == SlotKind::Tie ? 0 : end_diffusion; };
+    auto extent = [&](Band band, int column) { return end_extent(bands_[band][column]); };
     auto enclosure = [&](Band band, int column) {
         return bands_[band][column].kind == SlotKind::Tie ? rules::NW_e : rules::NW_c;
     };
@@ -742,18 +850,21 @@ std::vector<ContactLine> Drawer::contact_lines() const
             Coord right_gate = x_[column] + slot.length;
 
             // Contact the left end
+            Coord end = clearance(slot, slot.pad_y0, slot.pad_y1);
             if (!slot.joined_left)
-                lines.push_back({band, column, +1, slot.left, x_[column] - rules::Cnt_f - rules::Cnt_a, slot.y0, slot.y1,
+                lines.push_back({band, column, +1, slot.left, x_[column] - end - rules::Cnt_a, slot.pad_y0, slot.pad_y1,
                                  column, false});
 
-            // Contact the right end or the shared diffusion
+            // Contact the right end or the shared diffusion, centred where the clearances allow
             if (!slot.joined_right) {
-                lines.push_back({band, column + 1, -1, slot.right, right_gate + rules::Cnt_f, slot.y0, slot.y1, column, false});
+                lines.push_back({band, column + 1, -1, slot.right, right_gate + end, slot.pad_y0, slot.pad_y1, column, false});
             } else if (slot.right_contact) {
                 const Slot& next = slots[column + 1];
-                Coord x = snap_down((right_gate + x_[column + 1] - rules::Cnt_a) / 2);
-                lines.push_back({band, column + 1, 0, slot.right, x, std::max(slot.y0, next.y0), std::min(slot.y1, next.y1),
-                                 -1, true});
+                auto [y0, y1] = shared_range(slot, next);
+                Coord low = right_gate + clearance(slot, y0, y1);
+                Coord high = x_[column + 1] - clearance(next, y0, y1) - rules::Cnt_a;
+                Coord x = std::clamp(snap_down((right_gate + x_[column + 1] - rules::Cnt_a) / 2), low, std::max(low, high));
+                lines.push_back({band, column + 1, 0, slot.right, x, y0, y1, -1, true});
             }
         }
     }
@@ -788,12 +899,28 @@ std::optional<Coord> Drawer::anchor_x(const Anchor& anchor, const std::string& n
         for (const auto& line : lines)
             if (line.gap == anchor.index && line.net == net && (anchor.side == 0 || anchor.side == line.side))
                 found.insert(line.x + rules::Cnt_a / 2);
+
+        // Take the shared diffusion's contacts where the ends of other actives lie on the same line
+        if (found.size() > 1 && anchor.side == 0) {
+            std::set<Coord> shared;
+            for (const auto& line : lines)
+                if (line.gap == anchor.index && line.net == net && line.side == 0)
+                    shared.insert(line.x + rules::Cnt_a / 2);
+            if (shared.size() == 1)
+                found = shared;
+        }
         if (found.empty())
             refuse(what + ": line " + std::to_string(anchor.index) + " has no contact of " + net);
         if (found.size() > 1)
             refuse(what + ": line " + std::to_string(anchor.index) + " has contacts of " + net +
                    " at two places, so the anchor needs a side");
         return *found.begin();
+    }
+    case Anchor::Kind::Between: {
+        if (anchor.index < 1 || anchor.index >= columns_)
+            refuse(what + ": no space between columns " + std::to_string(anchor.index - 1) + " and " +
+                   std::to_string(anchor.index));
+        return snap_down((x_[anchor.index - 1] + core_[anchor.index - 1] + x_[anchor.index]) / 2);
     }
     }
     return std::nullopt;
@@ -895,6 +1022,11 @@ void Drawer::place()
             if (pitch != fixed.end() && pitch->second > x - x_[column - 1]) {
                 x = x_[column - 1] + pitch->second;
                 reason = "the plan's pitch";
+            }
+            auto widened = widening_.find(column);
+            if (widened != widening_.end() && pitch == fixed.end()) {
+                x += widened->second;
+                reason = "room for a pin landing";
             }
             x_[column] = snap_up(x);
             x_reason_[column] = reason;
@@ -1077,7 +1209,7 @@ std::vector<std::pair<Coord, Coord>> Drawer::strip_cuts() const
             if (slot.kind == SlotKind::Empty)
                 continue;
             Coord enclosure = slot.kind == SlotKind::Tie ? rules::NW_e : rules::NW_c;
-            Coord extent = slot.kind == SlotKind::Tie ? 0 : end_diffusion;
+            Coord extent = end_extent(slot);
             low = std::min(low, x_[column] - extent - enclosure - rules::NW_b1);
             high = std::max(high, x_[column] + slot.length + extent + enclosure + rules::NW_b1);
         }
@@ -1085,8 +1217,8 @@ std::vector<std::pair<Coord, Coord>> Drawer::strip_cuts() const
             const Slot& slot = bands_.at(Band::Upper)[column];
             if (slot.kind != SlotKind::Device)
                 continue;
-            low = std::min(low, x_[column] - end_diffusion - rules::NW_d);
-            high = std::max(high, x_[column] + slot.length + end_diffusion + rules::NW_d);
+            low = std::min(low, x_[column] - end_extent(slot) - rules::NW_d);
+            high = std::max(high, x_[column] + slot.length + end_extent(slot) + rules::NW_d);
         }
         if (low > high)
             refuse("island " + std::to_string(&island - &plan_.islands[0]) + " holds no device or tie");
@@ -1164,13 +1296,41 @@ std::unique_ptr<geometry::Cell> Drawer::draw()
     size_slots();
     build_poly();
     build_constraints();
-    place();
 
+    // Widen a gap beside a pin in steps of 0.05 um until a Metal2 track reaches the pin, each gap by at most
+    // one track pitch
+    constexpr Coord step = 50;
+    std::map<int, int> steps;
+    while (true) {
+        place();
+        try {
+            return draw_shapes();
+        } catch (const PinRoom& room) {
+            bool widened = false;
+            for (int gap : room.gaps) {
+                if (gap < 1 || gap >= columns_ || plan_.pitches.count(gap) || (steps[gap] + 1) * step > row_.metal2_pitch)
+                    continue;
+                ++steps[gap];
+                widening_[gap] += step;
+                widened = true;
+                break;
+            }
+            if (!widened)
+                throw std::runtime_error(room.message);
+        }
+    }
+}
+
+std::unique_ptr<geometry::Cell> Drawer::draw_shapes()
+{
     // Collect every shape at x_[0] = 0, then shift it clear of the left side
     struct Item {
         geometry::Layer layer;
         Rect rect;
         std::string net;
+        // Band and column of a device's active, so that its own gate may cross it
+        int band = -1;
+        int column = -1;
     };
     std::vector<Item> items;
     auto lines = contact_lines();
@@ -1186,14 +1346,35 @@ std::unique_ptr<geometry::Cell> Drawer::draw()
             }
             if (slot.kind != SlotKind::Device)
                 continue;
-            Coord x0 = slot.joined_left ? x_[column - 1] + slots[column - 1].length : x_[column] - end_diffusion;
-            Coord x1 = slot.joined_right ? x_[column + 1] : x_[column] + slot.length + end_diffusion;
-            items.push_back({layers::activ(), {x0, slot.y0, x1, slot.y1}, ""});
+            // Step a wider diffusion back Gat.d from a narrower neighbour's gate
+            Coord x0 = x_[column] - end_extent(slot);
+            Coord x1 = x_[column] + slot.length + end_extent(slot);
+            if (slot.joined_left) {
+                const Slot& previous = slots[column - 1];
+                x0 = x_[column - 1] + previous.length + (covers(previous, slot.y0, slot.y1) ? 0 : rules::Gat_d);
+            }
+            if (slot.joined_right) {
+                const Slot& next = slots[column + 1];
+                x1 = x_[column + 1] - (covers(next, slot.y0, slot.y1) ? 0 : rules::Gat_d);
+            }
+            items.push_back({layers::activ(), {x0, slot.y0, x1, slot.y1}, "", static_cast<int>(band), column});
         }
+    }
+
+    // Widen the diffusion around contacts that overhang a device
+    for (const auto& line : lines) {
+        if (line.tie)
+            continue;
+        Rect pad{line.x - rules::Cnt_c, line.y0, line.x + rules::Cnt_a + rules::Cnt_c, line.y1};
+        bool inside = false;
+        for (const auto& item : items)
+            inside = inside || (item.layer == layers::activ() && item.rect.contains(pad));
+        if (!inside)
+            items.push_back({layers::activ(), pad, ""});
     }
     for (int column = 0; column < columns_; ++column)
         for (const auto& piece : poly_[column])
-            items.push_back({layers::poly(), {x_[column], piece.y0, x_[column] + piece.length, piece.y1}, piece.net});
+            items.push_back({layers::poly(), {x_[column], piece.y0, x_[column] + piece.length, piece.y1}, piece.net, -1, column});
     for (const auto& bar : plan_.bars) {
         Coord right = x_[bar.last];
         for (const auto& piece : poly_[bar.last])
@@ -1402,7 +1583,11 @@ std::unique_ptr<geometry::Cell> Drawer::draw()
         lower_tie = lower_tie || bands_[Band::Lower][column].kind == SlotKind::Tie;
     auto psd_holes = psd_cuts;
     psd_holes.insert(psd_holes.end(), cuts.begin(), cuts.end());
+    // Leave out a sliver between two cuts, which covers no active
     for (const auto& [low, high] : pieces(psd_holes)) {
+        bool inside = low != 0 && high != width_;
+        if (high - low < rules::pSD_a && inside)
+            continue;
         if (high - low < rules::pSD_a)
             refuse("the pSD strip piece from " + um_text(low) + " to " + um_text(high) + " um is narrower than pSD.a");
         cell->add(layers::psd(), {low, row_.psd_bottom, high, row_.psd_top});
@@ -1431,19 +1616,27 @@ std::unique_ptr<geometry::Cell> Drawer::draw()
     for (const auto& island : plan_.islands) {
         Coord low = std::numeric_limits<Coord>::max();
         Coord high = std::numeric_limits<Coord>::min();
+        Rect run;
         for (int column = island.first; column <= island.last; ++column) {
             const Slot& slot = bands_[Band::Island][column];
             if (slot.kind == SlotKind::Empty)
                 continue;
             Coord enclosure = slot.kind == SlotKind::Tie ? rules::NW_e : rules::NW_c;
-            Coord extent = slot.kind == SlotKind::Tie ? 0 : end_diffusion;
+            Coord extent = end_extent(slot);
             Coord x = x_[column] + offset_;
             low = std::min(low, x - extent - enclosure);
             high = std::max(high, x + slot.length + extent + enclosure);
+            // Cover each run of joined PMOS with one implant, pSD.c around the active and pSD.i around each gate
             if (slot.kind == SlotKind::Device) {
-                Coord x0 = slot.joined_left ? x_[column - 1] + offset_ : x - end_diffusion;
-                Coord x1 = slot.joined_right ? x_[column + 1] + offset_ + bands_[Band::Island][column + 1].length : x + slot.length + end_diffusion;
-                cell->add(layers::psd(), Rect{x0, slot.y0, x1, slot.y1}.expanded(rules::pSD_c, rules::pSD_c));
+                Coord x0 = slot.joined_left ? x_[column - 1] + offset_ : x - extent;
+                Coord x1 = slot.joined_right ? x_[column + 1] + offset_ + bands_[Band::Island][column + 1].length
+                                             : x + slot.length + extent;
+                Rect active{x0, std::min(slot.y0, slot.pad_y0), x1, std::max(slot.y1, slot.pad_y1)};
+                Rect channel{x, slot.y0, x + slot.length, slot.y1};
+                Rect implant = active.expanded(rules::pSD_c, rules::pSD_c).united(channel.expanded(rules::pSD_i, rules::pSD_i));
+                run = slot.joined_left && !run.empty() ? run.united(implant) : implant;
+                if (!slot.joined_right)
+                    cell->add(layers::psd(), run);
             }
         }
         cell->add(layers::nwell(), {low, row_.island_bottom_min, high, row_.island_top_max}, "VDD");
@@ -1502,8 +1695,14 @@ std::unique_ptr<geometry::Cell> Drawer::draw()
             done = true;
             break;
         }
-        if (!done)
-            refuse("pin of " + pin.net + " at " + um_text(pin.y) + " um: no Metal2 track reaches it clear of other nets");
+        if (!done) {
+            int index = pin.near.index;
+            std::vector<int> gaps = pin.near.kind == Anchor::Kind::Line ? std::vector<int>{index, index + 1, index - 1}
+                                                                       : std::vector<int>{index + 1, index};
+            throw PinRoom{"cell " + circuit_.cell + ": pin of " + pin.net + " at " + um_text(pin.y) +
+                              " um: no Metal2 track reaches it clear of other nets",
+                          gaps};
+        }
     }
 
     // Grow each Metal1 piece below M1.d along its free side
@@ -1536,11 +1735,12 @@ std::unique_ptr<geometry::Cell> Drawer::draw()
             Coord reach_y = snap_up((short_of + box.width() - 1) / box.width());
             Coord half_x = snap_up((reach_x + 1) / 2);
             Coord half_y = snap_up((reach_y + 1) / 2);
-            const Rect tries[] = {{box.x1, box.y0, box.x1 + reach_x, box.y1},
-                                  {box.x0 - reach_x, box.y0, box.x0, box.y1},
+            // Fill the piece's bounding box as well, so that the growth leaves no notch against the piece
+            const Rect tries[] = {{box.x0, box.y0, box.x1 + reach_x, box.y1},
+                                  {box.x0 - reach_x, box.y0, box.x1, box.y1},
                                   {box.x0 - half_x, box.y0, box.x1 + half_x, box.y1},
-                                  {box.x0, box.y1, box.x1, box.y1 + reach_y},
-                                  {box.x0, box.y0 - reach_y, box.x1, box.y0},
+                                  {box.x0, box.y0, box.x1, box.y1 + reach_y},
+                                  {box.x0, box.y0 - reach_y, box.x1, box.y1},
                                   {box.x0, box.y0 - half_y, box.x1, box.y1 + half_y}};
             auto apart = [&](const Rect& extension) {
                 if (!clear_of_others(extension, net))
@@ -1618,6 +1818,31 @@ std::unique_ptr<geometry::Cell> Drawer::draw()
                            " um apart near " + point_text(a.rect.centre().x, a.rect.centre().y) + ", below " +
                            spacing.rule + " (" + um_text(spacing.space) + " um)");
             }
+        }
+    }
+
+    // Keep each gate off every active but its own device's, and Gat.d from any it only passes
+    for (const auto& gate : placed) {
+        if (!(gate.layer == layers::poly()) || gate.column < 0)
+            continue;
+        for (const auto& active : placed) {
+            if (!(active.layer == layers::activ()))
+                continue;
+            const Slot* own = nullptr;
+            for (Band band : all_bands) {
+                const Slot& slot = bands_[band][gate.column];
+                if (slot.kind == SlotKind::Device && slot.device->gate == gate.net && slot.y0 >= gate.rect.y0 &&
+                    slot.y1 <= gate.rect.y1 && active.rect.y0 >= slot.y0 - rules::Gat_d && active.rect.y1 <= slot.y1 + rules::Gat_d &&
+                    active.rect.y0 < gate.rect.y1 && active.rect.y1 > gate.rect.y0)
+                    own = &slot;
+            }
+            if (active.column == gate.column && own)
+                continue;
+            Coord gap = distance(gate.rect, active.rect);
+            bool beside = own && gap == 0 && active.rect.y0 >= own->y0 && active.rect.y1 <= own->y1;
+            if (gap < rules::Gat_d && !beside)
+                refuse(column_text(gate.column) + ": the gate of " + gate.net + " comes within Gat.d of an active near " +
+                       point_text(active.rect.x0, active.rect.y0));
         }
     }
 

@@ -52,22 +52,31 @@ const std::map<std::string, Planner>& planners()
              return tap_plan();
          }},
         {"pulse_generator", [](const Circuit&, const CellSpec&, const RowTemplate&) { return pulse_generator_plan(); }},
+        {"retention_flop/A", [](const Circuit& circuit, const CellSpec& spec, const RowTemplate&) {
+             return retention_flop_plan(circuit, spec);
+         }},
     };
     return table;
 }
 
+std::string planner_key(const std::string& family, const std::string& variant)
+{
+    return variant.empty() ? family : family + "/" + variant;
+}
+
 }  // namespace
 
-bool has_layout(const std::string& family)
+bool has_layout(const std::string& family, const std::string& variant)
 {
-    return planners().count(family) > 0;
+    return planners().count(planner_key(family, variant)) > 0;
 }
 
 std::unique_ptr<geometry::Cell> build_cell(const Circuit& circuit, const CellSpec& spec, const RowTemplate& row)
 {
-    auto planner = planners().find(circuit.family);
+    auto planner = planners().find(planner_key(circuit.family, spec.variant));
     if (planner == planners().end())
-        throw std::runtime_error(spec.path + ": family: family " + circuit.family + " has no layout plan yet");
+        throw std::runtime_error(spec.path + ": family: family " + planner_key(circuit.family, spec.variant) +
+                                 " has no layout plan yet");
     Plan plan = planner->second(circuit, spec, row);
     try {
         return draw_plan(circuit, plan, row);

@@ -14,7 +14,7 @@ namespace ilkeep::cells {
 
 // Place on the x axis where a wire starts, ends or turns
 struct Anchor {
-    enum class Kind { Gate, Line };
+    enum class Kind { Gate, Line, Between };
     Kind kind = Kind::Gate;
     int index = 0;
     // On a line: -1 for the end of the active on its left, +1 for the start of the active on its right, 0 for either
@@ -24,6 +24,8 @@ struct Anchor {
 Anchor gate(int column);
 // Line N lies between columns N - 1 and N; a tie's contacts lie on the line of its own column
 Anchor line(int gap, int side = 0);
+// Middle of the space between the gates of columns N - 1 and N, where a wire may turn clear of contacts
+Anchor between(int gap);
 
 struct GateContact {
     std::string net;

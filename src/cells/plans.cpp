@@ -78,4 +78,91 @@ Plan pulse_generator_plan()
     return plan;
 }
 
+// Lay the flop out in three zones, with the latch's NMOS over the strip cut and its PMOS in the island below
+Plan retention_flop_plan(const Circuit& circuit, const CellSpec& spec)
+{
+    for (const char* option : {"scan", "clear"})
+        if (spec.options.at(option) != 1)
+            refuse(spec, std::string("options.") + option, "the variant A plan draws the flop with scan and clear");
+    for (const auto& device : circuit.devices)
+        if (device.fingers != 1)
+            refuse(spec, "devices." + device.name + ".fingers", "the flop plan draws one finger per device");
+
+    // Columns, left to right
+    enum {
+        se_inverter, d_gate, se_gate, seb_gate, si_gate, dp_inverter, q_inverter, left_tie, island_tie,
+        pass1, retention1, latch_s, latch_sb, retention2, pass2, retention3, reset, reset_plb, pl_inverter,
+        f_inverter, t2_nmos, t2_pmos, sq_inverter, right_tie
+    };
+
+    Plan plan;
+    plan.upper = "SEB MSEP VVDD MDP1 ~D1 MDP2 DN MSIP2 ~SI1 MSIP1 VVDD MDPP DP | VVDD MQP Q | +VVDD | . | "
+                 "DN MPASS1 ~N1 MP1 SB MLN2 VSS MLN1 S MP2 ~N2 MPASS2 DP | . | . | . | "
+                 "PLB MPLBP VVDD MFP F | . | F MT2P X | VVDD MSQP SQ | +VVDD";
+    plan.lower = "SEB MSEN VSS MDN1 D2 | SI2 MSIN2 DN MDN2 D2 | SI2 MSIN1 VSS MDPN DP | VSS MQN Q | "
+                 ". | . | . | . | . | . | . | . | S MP3 ~N3 MR1 ~N4 MR2 VSS | PLB MPLBN VSS MFN F MT2N X | . | "
+                 "VSS MSQN SQ | .";
+    plan.island = ". | . | . | . | . | . | . | . | +VDD | . | . | SB MLP2 VDD MLP1 S | "
+                  ". | . | . | . | . | . | . | . | . | . | .";
+    plan.islands.push_back({island_tie, latch_sb, island_tie, reset_plb});
+
+    // Keep the strap of the pass device's DN Metal1.b from the island tie's strap to the VDD line
+    plan.pitch(pass1, 0.85);
+
+    // Input zone
+    plan.bar("SE", se_inverter, se_gate, 2.745);
+    plan.contact("SE", se_inverter, 1.26).pin("SE", 1.26, gate(se_inverter));
+    plan.contact("D", d_gate, 1.26).pin("D", 1.26, gate(d_gate));
+    plan.contact("SI", si_gate, 1.26).pin("SI", 1.26, gate(si_gate));
+    plan.wire2("D2", 0.44, line(se_gate, -1), line(si_gate, -1));
+    plan.wire2("SI2", 0.85, line(se_gate, +1), line(si_gate, +1));
+    plan.contact("SEB", seb_gate, 1.26);
+    plan.wire2("SEB", 2.09, line(se_inverter), between(si_gate));
+    plan.wire1("SEB", 1.26, between(si_gate), gate(seb_gate));
+    plan.contact("DN", dp_inverter, 1.26);
+    plan.wire2("DN", 1.26, line(seb_gate), line(pass1));
+    plan.via("DN", gate(dp_inverter), 1.26);
+    plan.wire2("DP", 2.09, line(q_inverter, -1), line(retention3, -1));
+
+    // Q inverter, driven from the latch's SB gate
+    plan.bar("SB", q_inverter, latch_sb, 2.745);
+    plan.pin("Q", 0.84, line(left_tie, -1));
+
+    // Latch supplies: the island's sources reach its tie below the PMOS, and the latch's VSS rises to a
+    // Metal2 line that drops to the rail left of the island
+    plan.wire1("VDD", 0.45, line(latch_sb), line(island_tie));
+    plan.wire2("VSS", 2.50, between(island_tie), line(latch_sb));
+    plan.wire1("VSS", 0.0, between(island_tie), between(island_tie));
+
+    // Cross-couple the latch above the island
+    plan.contact("S", latch_s, 1.78).wire1("S", 1.78, gate(latch_s), line(retention2));
+    plan.contact("SB", latch_sb, 1.40).wire1("SB", 1.40, gate(latch_sb), line(latch_s));
+
+    // Join the pass and retention gates under the island
+    plan.bar("PL", pass1, pass2, 0.255);
+    plan.bar("RETN", retention1, retention2, 0.565);
+
+    // Reset stack, in the lower band right of the island
+    plan.wire1("S", 0.45, line(retention2), line(retention3, +1));
+    plan.contact("RETN", retention2, 1.40).contact("RETN", retention3, 1.40);
+    plan.wire1("RETN", 1.40, gate(retention2), gate(retention3));
+    plan.pin("RETN", 2.10, gate(retention3));
+    plan.contact("CLR", reset, 1.40).pin("CLR", 2.10, gate(reset));
+    plan.contact("PLB", reset_plb, 1.26).wire1("PLB", 1.26, gate(reset_plb), line(pl_inverter, +1));
+
+    // Output zone, with T2's NMOS and PMOS in columns of their own
+    plan.bar("PL", pass2, t2_pmos, 2.745);
+    plan.contact("PL", pl_inverter, 1.26).pin("PL", 1.26, gate(pl_inverter));
+    plan.contact("S", f_inverter, 1.26);
+    plan.wire2("S", 1.26, line(retention2), gate(f_inverter));
+    plan.contact("PLB", t2_nmos, 2.09);
+    plan.wire2("PLB", 2.09, line(pl_inverter, +1), gate(t2_nmos));
+    plan.wire1("F", 2.50, line(t2_nmos, -1), line(t2_pmos, +1));
+    plan.wire1("F", 1.00, line(t2_nmos), line(t2_nmos, -1));
+    plan.wire1("X", 0.85, line(t2_pmos, -1), line(sq_inverter, -1));
+    plan.contact("X", sq_inverter, 1.26).wire1("X", 1.26, line(sq_inverter, -1), gate(sq_inverter));
+    plan.pin("SQ", 0.84, line(right_tie, -1));
+    return plan;
+}
+
 }  // namespace ilkeep::cells

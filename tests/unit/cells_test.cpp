@@ -145,14 +145,16 @@ TEST(Cells, TapUnderAnotherNameIsRefused)
 
 // Families without a layout
 
-TEST(Cells, FlopHasNoLayoutAndIsRefused)
+TEST(Cells, FlopVariantBHasNoLayoutAndIsRefused)
 {
     EXPECT_TRUE(has_layout("inverter"));
     EXPECT_TRUE(has_layout("tap"));
+    EXPECT_TRUE(has_layout("retention_flop", "A"));
+    EXPECT_FALSE(has_layout("retention_flop", "B"));
     EXPECT_FALSE(has_layout("retention_flop"));
-    std::string path = source_path("specs/ilkeep_rsdpffa_1.toml");
+    std::string path = source_path("specs/ilkeep_rsdpffb_1.toml");
     std::string message = runtime_error_of([&] { cell_of(path, real_row()); });
-    EXPECT_TRUE(names_all(message, {path, "family", "retention_flop", "no layout"}));
+    EXPECT_TRUE(names_all(message, {path, "family", "retention_flop/B", "no layout"}));
 }
 
 // Every spec with a layout
@@ -161,7 +163,8 @@ TEST(Cells, FlopHasNoLayoutAndIsRefused)
 bool drawn(const std::string& path)
 {
     try {
-        return has_layout(read_spec(path).family);
+        CellSpec spec = read_spec(path);
+        return has_layout(spec.family, spec.variant);
     } catch (const std::exception&) {
         return true;
     }
