@@ -14,7 +14,7 @@ ILKEEP := $(GENERATOR_BUILD)/ilkeep
 SIGNOFF_CONFIG := signoff/ilkeep.toml
 TIMED := tools/timed.sh
 
-.PHONY: all deps generator draw extract characterise cells views libs unit-tests python-tests signoff check clean
+.PHONY: all deps generator draw extract characterise layouts cells views libs unit-tests python-tests signoff check clean
 
 all: deps draw extract characterise
 
@@ -36,13 +36,21 @@ DRAWN = $$(for cell in $(CELLS); do if [ -f $(BUILD)/gds/$$cell.gds ]; then echo
 extract: draw
 	$(TIMED) extract signoff extract $(SIGNOFF_CONFIG) $(DRAWN)
 
-characterise: extract
-	$(TIMED) characterise python3 -m char --build $(BUILD) $(DRAWN)
+# Leave the flops out, because the characteriser has no sequential cells yet
+SEQUENTIAL := ilkeep_rsdpffa_1 ilkeep_rsdpffb_1
+CHARACTERISED = $$(for cell in $(filter-out $(SEQUENTIAL),$(CELLS)); do if [ -f $(BUILD)/gds/$$cell.gds ]; then echo $$cell; fi; done)
 
-# Configure a fresh generator folder, because a copied one rebuilds the sources it was made from.
-cells:
+characterise: extract
+	$(TIMED) characterise python3 -m char --build $(BUILD) $(CHARACTERISED)
+
+# Configure a fresh generator folder, because a copied one rebuilds the sources it was made from. Copy the
+# rebuilt views before extracting, because extraction compares each layout with the committed schematic.
+layouts:
 	rm -rf $(GENERATOR_BUILD)
-	$(MAKE) draw extract
+	$(MAKE) views
+
+cells: layouts
+	$(MAKE) extract
 
 # Copy the rebuilt views over the committed ones
 views: draw

@@ -18,8 +18,6 @@ PASS_SHARE = 0.1
 COPIES = {
     "a_one": ("i(vaone)", "v(xaone.s)", 1),
     "a_zero": ("i(vazero)", "v(xazero.s)", 0),
-    "b_one": ("i(vbone)", "v(xbone.s)", 1),
-    "b_zero": ("i(vbzero)", "v(xbzero.s)", 0),
     "kit_one": ("i(vkone)", "v(qkone)", 1),
     "kit_zero": ("i(vkzero)", "v(qkzero)", 0),
 }
@@ -60,7 +58,6 @@ def figures(table: Table, vdd: float) -> dict[str, float]:
     kit = {1: currents["kit_one"], 0: currents["kit_zero"]}
     result = {f"{copy}_pa": value for copy, value in currents.items()}
     result["a_cell_ratio"] = worst_ratio({1: currents["a_one"], 0: currents["a_zero"]}, kit)
-    result["b_cell_ratio"] = worst_ratio({1: currents["b_one"], 0: currents["b_zero"]}, kit)
     return result
 
 

@@ -1,16 +1,11 @@
-* Standby leakage of the retention flops beside sg13g2_sdfrbpq_1
+* Standby leakage of variant A beside sg13g2_sdfrbpq_1
 
-* Flops asleep: VVDD, PL and every data input at 0 V, RETN at 0, one copy keeping each state
+* Flop asleep: VVDD, PL and every data input at 0 V, RETN at 0, one copy keeping each state
 xaone 0 0 0 0 0 0 qaone sqaone vddaone 0 0 ilkeep_rsdpffa_1
 xazero 0 0 0 0 0 0 qazero sqazero vddazero 0 0 ilkeep_rsdpffa_1
-xbone 0 0 0 0 0 0 qbone sqbone vddbone 0 0 ilkeep_rsdpffb_1
-xbzero 0 0 0 0 0 0 qbzero sqbzero vddbzero 0 0 ilkeep_rsdpffb_1
 vaone vddaone 0 {vdd}
 vazero vddazero 0 {vdd}
-vbone vddbone 0 {vdd}
-vbzero vddbzero 0 {vdd}
 .ic v(xaone.s)={vdd} v(xaone.sb)=0 v(xazero.s)=0 v(xazero.sb)={vdd}
-.ic v(xbone.s)={vdd} v(xbone.sb)=0 v(xbzero.s)=0 v(xbzero.sb)={vdd}
 
 * Kit flop powered, loaded with each state by one clock edge, then holding with CLK low and D at the kept state
 xkone qkone clk vdd vdd 0 0 vddkone 0 sg13g2_sdfrbpq_1
@@ -30,8 +25,7 @@ cqkzero qkzero 0 10f
 set wr_vecnames
 set wr_singlescale
 run
-wrdata leakage.dat i(vaone) i(vazero) i(vbone) i(vbzero) i(vkone) i(vkzero)
-+ v(xaone.s) v(xazero.s) v(xbone.s) v(xbzero.s) v(qkone) v(qkzero)
+wrdata leakage.dat i(vaone) i(vazero) i(vkone) i(vkzero) v(xaone.s) v(xazero.s) v(qkone) v(qkzero)
 .endc
 
 .end

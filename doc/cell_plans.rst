@@ -51,7 +51,9 @@ A cell has three bands. You write each band as a string, left to right, with dif
    * - ``+NET``
      - a well or substrate tie, standing alone between breaks
 
-A device with several fingers takes one column per finger. The NMOS and PMOS of one column share one gate when their gate nets and lengths agree, and the drawer splits the poly otherwise.
+A device with several fingers takes one column per finger. The NMOS and PMOS of one column share one gate when their gate nets and lengths agree, and the drawer splits the poly otherwise. A tie may share its column with a device of another band, as long as that device's gate keeps Gat.d from the tie.
+
+A device narrower than a contact with Cnt.c on both sides (0.30 um) is drawn at its own width, and the drawer widens the diffusion to 0.30 um around each of its contacts, from the band's edge. Such a contact stands 0.14 um (Gat.d plus Cnt.c) from the gate instead of Cnt.f, so that the widened diffusion keeps Gat.d from the gate's poly. Where two devices of different widths share a diffusion, the wider one's active steps back Gat.d from the narrower gate for the same reason. A device below Act.a is refused.
 
 Lines N are the contact positions between columns N - 1 and N. Line 0 lies left of the first column. Where a break leaves two ends in one gap, ``line(N, -1)`` is the end of the active on the left and ``line(N, +1)`` the start of the active on the right. A tie's contacts lie on the line of its own column.
 
@@ -76,14 +78,16 @@ The drawer places the columns left to right at the least distance that every rul
      - L + 2 (Cnt.f + Cnt.a + Cnt.c) + Act.b
      - 1.02 um
 
-A VVDD tie stands pSD.c and pSD.d from a PMOS of the strip. Around an island, a PMOS of the strip stands NW.c, NW.b1 and NW.c from an island PMOS, and an NMOS stands NW.c and NW.d from it. A gate contact widens the gaps beside it where its poly pad needs Gat.b or its Metal1 needs M1.b from a line of another net. The drawer first shifts the contact away from such a line, and widens the gap only when both sides are taken. A gate between a shared diffusion without a contact and a strap that crosses the gap between the bands therefore gets more than the uncontacted pitch.
+A contact beside a device narrower than a contact adds 0.03 um on that side. A gate whose poly passes the end of an active in another band, such as a gate that runs down to a bar under an island, stands Gat.d from that active. A VVDD tie stands pSD.c and pSD.d from a PMOS of the strip. Around an island, a PMOS of the strip stands NW.c, NW.b1 and NW.c from an island PMOS, and an NMOS stands NW.c and NW.d from it. A gate contact widens the gaps beside it where its poly pad needs Gat.b or its Metal1 needs M1.b from a line of another net. The drawer first shifts the contact away from such a line, and widens the gap only when both sides are taken. A gate between a shared diffusion without a contact and a strap that crosses the gap between the bands therefore gets more than the uncontacted pitch.
 
 ``plan.pitch(column, um)`` sets the distance from the previous column's gate. The drawer refuses a pitch below its own and names the rule that sets it.
+
+When a pin finds no Metal2 track with room for its landing, the drawer widens a gap beside the pin's anchor by 0.05 um and draws again, first on the right and then on the left, each gap by at most two Metal2 pitches, since the cell's centring moves the tracks whenever its width passes a site. It refuses the plan when that gives no room either. A gap whose pitch the plan sets is never widened.
 
 Islands
 -------
 
-``plan.islands`` lists each island as the columns of its devices and the columns that the strip cut spans. The drawer draws the island's NWell over the whole island band, with NW.c around its PMOS and NW.e around its ties, and the pSD over its PMOS. It cuts the VVDD strip and its pSD NW.b1 beyond the island on both sides, and NW.d beyond any NMOS of the upper band in the cut. It joins each VDD tie of the island to the VDD line with a Metal1 strap and a Via1. Every strip piece that holds a PMOS must hold a VVDD tie when an island cuts the strip, because the piece may reach no tap cell.
+``plan.islands`` lists each island as the columns of its devices and the columns that the strip cut spans. The drawer draws the island's NWell over the whole island band, with NW.c around its PMOS and NW.e around its ties, and the pSD over its PMOS. It cuts the VVDD strip and its pSD NW.b1 beyond the island on both sides, and NW.d beyond any NMOS of the upper band in the cut. It joins each VDD tie of the island to the VDD line with a Metal1 strap and a Via1. Every strip piece that holds a PMOS must hold a VVDD tie when an island cuts the strip, because the piece may reach no tap cell. Where a tie's pSD cut and an island's cut leave a piece of the pSD strip narrower than pSD.a between them, the piece is left out, since it covers no active. Each run of joined island PMOS gets one pSD shape, pSD.c around its active and pSD.i around each gate.
 
 Wires
 -----
@@ -96,9 +100,9 @@ Wires
    * - ``contact(NET, column, y)``
      - a poly contact on the column's gate of that net, anywhere in the gap between the bands
    * - ``bar(NET, first, last, y)``
-     - poly across the gap between the bands, joining the gates of that net from the first column to the last, so that one contact serves them all
+     - horizontal poly at height y, joining the gates of that net from the first column to the last, so that one contact serves them all. The bar may pass over columns whose gates carry other nets, which must then stay Gat.b from it, for example under an island or above the upper band
    * - ``wire1(NET, y, from, to)``
-     - Metal1 at height y between two anchors, ``gate(column)`` or ``line(N)``
+     - Metal1 at height y between two anchors, ``gate(column)``, ``line(N)`` or ``between(N)``, the middle of the space between the gates of columns N - 1 and N. A wire that turns at ``between(N)`` rises there on Metal1 to a Metal2 wire anchored at the same place. ``line(N)`` without a side takes the shared diffusion's contacts where the ends of other actives lie on the same line
    * - ``wire2(NET, y, from, to)``
      - Metal2 at height y, with a Via1 and its landings at both ends. y may not be the VDD line's track
    * - ``via(NET, anchor, y)``
@@ -128,6 +132,8 @@ The drawer refuses a plan, and writes nothing, in the cases below. The unit test
      - a gate contact names a net that the column's gates do not carry, a Metal2 wire lies on the VDD line's track, or an anchor has no contact of the wire's net
    * - spacing
      - poly, Metal1 or Metal2 of two nets come closer than Gat.b, M1.b or Mn.b, or a net leaves a notch
+   * - gates
+     - a gate crosses an active other than its own device's, or comes within Gat.d of one
    * - connection
      - a net is drawn in more than one piece, or a signal port has no pin landing
    * - area

@@ -18,7 +18,7 @@ Findings
      - With every PMOS body on VDD, each PMOS diffusion on VVDD leaks into the always-on well in sleep, about 200 pA per um of width at slow_hot. One flop then draws about 1.83 nA from VDD, 0.57 of the kit flop while powered.
      - high
      - The row's NWell strip is tied to VVDD. Only the latch PMOS and the header PMOS sit in VDD islands, each with its own ntap and 1.8 um (NW.b1) of PWell to the strip. The estimate falls to 0.19 nA at slow_hot.
-     - leakage_a_cell and leakage_b_cell, met on the schematic (retention flop sizing study, bench results): 81 pA from VDD at slow_hot, 0.028 of the kit flop, and 24 pA (0.053) at tt. The rows on the extracted netlist wait for the flop layouts
+     - leakage_a_cell, met on variant A's extracted netlist (retention flop sizing study, layout of variant A): 80.4 pA from VDD at slow_hot, 0.028 of the kit flop, and 22.9 pA (0.049) at tt. leakage_b_cell was met on the schematic (0.028 and 0.053) and waits for variant B's layout
    * - DR2
      - R2 keeps the clear path shut while PL is 1, so CLR = 1, PL = 1 and D = 1 write Q = 1, whereas a Liberty clear of CLR & RETN predicts Q = 0. The logic walk fails at both corners.
      - high
@@ -38,12 +38,12 @@ Findings
      - With only the header off, VVDD stays at 0.8 to 1.0 V under one flop, and even 200 ns at 0 V leaves a latch on VVDD enough charge to recover. The retention bench would pass a latch wired to VVDD.
      - high
      - After the header turns off, a bench switch pulls VVDD to VSS for a sleep of 50 us, and the bench reports the highest VVDD during that sleep.
-     - retention_a_vvdd_off and retention_b_vvdd_off, met on the schematic (VVDD at most 0.3 uV in sleep). The fault latch_on_vvdd_circuit is caught by retention_a_errors, but only at slow_hot: at tt the latch nodes keep enough charge through the 50 us sleep to come back in their state
+     - retention_a_vvdd_off, met on variant A's extracted netlist (VVDD at most 22 nV in sleep), and retention_b_vvdd_off, met on the schematic. The fault latch_on_vvdd_circuit is caught by retention_a_errors on the extracted netlist, but only at slow_hot (6 errors): at tt the latch nodes keep enough charge through the 50 us sleep to come back in their state
    * - DR6
      - A fault patch in the circuit description changes schematic and layout alike, so LVS stays clean. A patch of the wiring alone breaks LVS and leaves the bench without a matched netlist, which crashes the run instead of catching the fault.
      - high
      - The fault comes as two patches. The layout wiring patch must fail lvs, and the circuit patch must fail retention_a_errors.
-     - faults latch_on_vvdd_layout and latch_on_vvdd_circuit, not built yet
+     - faults latch_on_vvdd_layout, which fails lvs of ilkeep_rsdpffa_1 and is built with ``make layouts`` because extraction stops on the mismatch, and latch_on_vvdd_circuit, which fails retention_a_errors at slow_hot on the extracted netlist
    * - DR7
      - With T2 bypassed the chain still shifts correctly, because a race through a second flop needs more than twice the capture width. None appeared at slow_hot with up to 200 ps of skew.
      - high
@@ -107,12 +107,12 @@ These four cases were found by reading the plan and the specification and were n
      - Flipped rows share the VVDD rail, so the facing row's VVDD strip starts at the shared rail. A VDD island at the usual PMOS height lies within NW.b1 of that strip and shorts the always-on well to VVDD in a bank, although each cell is clean alone.
      - high
      - The template records the island band, which the generator derives from the strips of both facing rows. The first band, 0.31 to 1.14 um, was itself wrong, and DR16 and DR17 replace it.
-     - the template tests of DR16 and DR17, and the abutment of the flops and the header, not built yet
+     - the template tests of DR16 and DR17, and the abutment of ilkeep_rsdpffa_1 above and below itself and the other drawn cells. The abutment of variant B and the header is not built yet
    * - SR2
      - An island cuts the row's VVDD strip. With two flops side by side between two taps, the strip piece between their islands carries PMOS of both flops but reaches no tap, so those bodies float. A single flop between taps passes.
      - high
      - The template records that every strip piece an island cuts off gets its own VVDD ntap inside the cell.
-     - abutment check of two flops side by side, not built yet
+     - the drawer, which refuses a strip piece that holds PMOS and no VVDD tie when an island cuts the strip, and the abutment of ilkeep_rsdpffa_1 beside itself in every flip. Variant B and the header are not drawn yet
    * - SR3
      - With a kept 1, VVDD back on, PL = 0, RETN = 0 and CLR = 1, a controller may lower CLR and raise RETN on one edge. If RETN rises first, R1, R2 and P3 (P2 in variant B) conduct together and discharge the kept node. CLR rising as RETN falls at sleep entry does the same, and nothing limits the time between the two edges.
      - high
@@ -141,27 +141,27 @@ A further design review read the plan's cell layout and the template after the i
      - The row below is mirrored about VSS, so its VVDD strip ends 1.29 um under the rail. An island that starts 0.31 um above the rail stands 1.60 um from that strip against NW.b1 (1.8 um), so a block fails DRC wherever a flop or a header sits above a cell with a strip.
      - high
      - Islands start at 0.51 um. The generator derives the island band from the strips of the rows below and above and refuses a template whose band disagrees.
-     - ``tests/unit/template_limits_test.cpp``, which accepts the band of the template and refuses its edges one grid step further out, and checks that the island keeps NW.b1 to both facing strips. The abutment of the flops and the header is not built yet
+     - ``tests/unit/template_limits_test.cpp``, which accepts the band of the template and refuses its edges one grid step further out, and checks that the island keeps NW.b1 to both facing strips, and the abutment of ilkeep_rsdpffa_1 with itself and the other drawn cells in every flip. The abutment of variant B and the header is not built yet
    * - DR17
      - With the strip reaching the VVDD edge, the facing row's strip starts at 2.94 um, so an island ends at 1.14 um. The band from 0.51 to 1.14 um leaves 0.01 um for a PMOS after NW.c on both sides, while a contacted PMOS needs 0.30 um of Activ.
      - high
      - The strip ends at 2.63 um, so the strips of two rows that share a VVDD rail stand NW.b apart and islands reach 1.45 um, which holds a contacted PMOS of 0.32 um. The PMOS band shrinks from 1.03 to 0.72 um, and ilkeep_inv_1 is drawn again with a 0.72 um PMOS.
-     - ``tests/unit/template_limits_test.cpp`` (facing strips keep NW.b, the island band holds a contacted PMOS, each refused one grid step past its limit), and drc, abutment and lvs of ilkeep_inv_1 and ilkeep_tap. The drc and lvs of the flops and the header are not built yet
+     - ``tests/unit/template_limits_test.cpp`` (facing strips keep NW.b, the island band holds a contacted PMOS, each refused one grid step past its limit), and drc, abutment and lvs of ilkeep_inv_1, ilkeep_tap and ilkeep_rsdpffa_1, whose 0.15 um latch PMOS sit in the island with their diffusion widened to 0.30 um around each contact. The drc and lvs of variant B and the header are not built yet
    * - DR18
      - The flop width of 23 sites in the first plan is below what the PMOS row alone needs, about 11.2 um with the strip cut and its NW.b1 margins, before the island.
      - medium
      - The estimate is 28 to 30 sites, 0.62 to 0.67 of the kit flop. The area goal of 47.6 um2 stays, and 38 um2 needs two bits that share one island.
-     - the area goals of both flops, not built yet
+     - the area goal of variant A, missed: ilkeep_rsdpffa_1 is 46 sites, 64.92 um2 and 1.02 of the kit flop, because its strip cut is 8.3 um wide (flop study, layout of variant A). It stands in the pending list, and variant B's goal waits for its layout
    * - DR19
      - At the uncontacted pitch of L + 0.18 um, a gate beside a Metal1 strap that crosses the gap between the bands cannot take a contact, because its Metal1 comes 0.095 um from the strap. Two poly pads on neighbouring tracks in one column are 0.12 um apart against Gat.b.
      - medium
      - The cell drawer computes each pitch from the rules, about 0.48 um where a gate contact sits beside such a strap, and gate contacts may sit off the pin tracks.
-     - drc of ilkeep_inv_1, ilkeep_tap and ilkeep_pgen_1, which the drawer draws from plans, and the drawer's unit tests. In the test of a gate between a diffusion without a contact and a crossing strap, the drawer gives 0.615 um of pitch, because the neighbour's gate contact stands at the same height, and it refuses the uncontacted pitch and one grid step less than its own
+     - drc of ilkeep_inv_1, ilkeep_tap, ilkeep_pgen_1 and ilkeep_rsdpffa_1, which the drawer draws from plans, and the drawer's unit tests. In the test of a gate between a diffusion without a contact and a crossing strap, the drawer gives 0.615 um of pitch, because the neighbour's gate contact stands at the same height, and it refuses the uncontacted pitch and one grid step less than its own
    * - DR20
      - Fixed gate pitches hold only for L = 0.13 um. A 0.20 um latch PMOS on a 0.51 um pitch leaves 0.31 um for a contact that needs 0.38 um, and a column with unequal NMOS and PMOS lengths cannot share one rectangular gate.
      - low
      - The pitch is L + 0.38 um where contacted and L + 0.18 um where not, for each column, and unequal lengths split the poly.
-     - drc of ilkeep_pgen_1, whose delay chain has 0.24 um gates at their own pitch. A split gate and the flops' lengths come with the flops' layout
+     - drc of ilkeep_pgen_1, whose delay chain has 0.24 um gates at their own pitch, and of ilkeep_rsdpffa_1, whose SQ inverter has 0.25 um gates. No drawn cell has a split gate yet: variant A draws T2's NMOS and PMOS, whose gates differ, in columns of their own
    * - DR21
      - The platform's track file gives Metal1 a 0.48 um pitch and Metal2 0.42 um, the reverse of the technology LEF, so Via1 pads land off the site centres and three M1.b errors remain at cell sides after 64 router passes.
      - medium

@@ -387,7 +387,7 @@ The specs' sizes follow from these runs.
 Bench results
 -------------
 
-The sign-off runs the project's benches at tt and slow_hot, on the schematic until the flops have a layout. Until ilkeep_pgen_1 and ilkeep_hdrsw_4 exist, an ideal pulse and a kit PMOS header (4.2 um, 14 fingers) stand in for them, and kit buffers (sg13g2_buf_4 on the inputs, sg13g2_buf_2 for PL in the chain) drive the flops. The figures below are from ``signoff run signoff/ilkeep.toml`` on this commit, items ROW/schematic.
+The sign-off runs the project's benches at tt and slow_hot, on the schematic until a flop has a layout. Until ilkeep_hdrsw_4 exists, a kit PMOS header (4.2 um, 14 fingers) stands in for it, an ideal pulse stands in for ilkeep_pgen_1 in the retention and chain benches, and kit buffers (sg13g2_buf_4 on the inputs, sg13g2_buf_2 for PL in the chain) drive the flops. The figures below are the schematics' figures, from ``signoff run signoff/ilkeep.toml`` at commit 26ac769 (items ROW/schematic), before variant A had a layout. Variant A's figures on its extracted netlist are given in Layout of variant A, and the leakage bench no longer simulates variant B.
 
 .. list-table::
    :header-rows: 1
@@ -459,12 +459,12 @@ The chain bench shifts a toggling pattern through four flops joined from SQ to S
 
 The hold margin is the time from PL falling at a flop's own pin to its SI changing, taken over every later flop and shift. The SQ lag is the delay from Q to SQ over the pulse width at the same flop. Q changes about 200 ps after PL rises at tt, near or after the end of the pulse, because the latch resolves only after the pass devices have pulled one side low. The SQ inverter is therefore 0.25 um long, which delays SQ enough to keep the lag between 0.5 and 1.5 pulse widths and adds hold margin. Its NMOS is the weaker side, so that SQ falls later after Q, which falls later than it rises, and the lag is alike for both edges.
 
-T2 supplies the hold margin only in part. With T2 held on (the sign-off's faults bypass_t2_a and bypass_t2_b), SQ follows S during the pulse, but S resolves late, so the margin at the widest pulse falls to 23 ps at tt and 9 ps at slow_hot in variant A, and to 8 ps and -16 ps in variant B. The sign-off therefore catches this fault in variant B only, and the miss in variant A stands in the pending list. With T2 the margin is 108 ps or more at every corner.
+T2 supplies the hold margin only in part. With T2 held on (the sign-off's faults bypass_t2_a and bypass_t2_b), SQ follows S during the pulse, but S resolves late, so the margin at the widest pulse falls to 23 ps at tt and 9 ps at slow_hot in variant A on its schematic, and to 8 ps and -16 ps in variant B. On variant A's extracted netlist the latch resolves later still, and the margin with T2 held on is 84 ps at tt and 64 ps at slow_hot. The sign-off therefore catches this fault in variant B only, and the miss in variant A stands in the pending list. With T2 the margin is 108 ps or more at every corner on the schematics, and 124 ps at tt and 202 ps at slow_hot on variant A's extracted netlist.
 
 Faults
 ~~~~~~
 
-The sign-off plants each fault in a copy of the project, rebuilds the views with ``make cells views`` and runs the row that must fail.
+The sign-off plants each fault in a copy of the project, builds it with ``make cells`` and runs the row that must fail. A patch of the circuit also changes the variant A plan, so that the layout follows the schematic and the row runs on the extracted netlist. The layout fault is built with ``make layouts``, which draws without extracting, because extraction stops on the mismatch that lvs must find. The results below are from ``signoff run signoff/ilkeep.toml --only faults`` with variant A drawn.
 
 .. list-table::
    :header-rows: 1
@@ -475,14 +475,17 @@ The sign-off plants each fault in a copy of the project, rebuilds the views with
    * - P3 deleted in variant A (delete_p3)
      - retention_a_errors
      - caught, 7 errors at tt and slow_hot
-   * - latch supply on VVDD in the circuit (latch_on_vvdd_circuit)
+   * - latch sources on VVDD in the circuit and the plan (latch_on_vvdd_circuit)
      - retention_a_errors
      - caught at slow_hot, 6 errors. At tt the latch nodes keep their state on charge through the 50 us sleep and no error is seen
+   * - latch supply on VVDD in the layout only (latch_on_vvdd_layout)
+     - lvs of ilkeep_rsdpffa_1
+     - caught
    * - T2 held on (bypass_t2_a, bypass_t2_b)
      - chain_a_hold, chain_b_hold
-     - caught in variant B (-16 ps at slow_hot), missed in variant A (9 ps)
+     - caught in variant B on its schematic (-15.6 ps at slow_hot), missed in variant A on its extracted netlist (84 ps at tt, 64 ps at slow_hot)
 
-The latch supply fault in the layout wiring comes with the layout of variant A.
+The circuit fault keeps the latch PMOS bodies in the VDD island and moves only their sources to VVDD, because the island band holds PMOS with a VDD body. The plan cannot draw the layout fault by itself, since the drawer refuses a wire of one supply that touches the other. The patch therefore also lets the drawer's Metal1 spacing check pass VDD against VVDD, and the short that it draws is left for LVS to find.
 
 Pulse generator
 ---------------
@@ -543,6 +546,97 @@ These least widths are larger than those of the sizing study above, because the 
      - 1.94
 
 The generator is 9.60 by 2.94 um (28.2 um2). A test of the project (``tests/python/test_pulse_crosscheck.py``) compares the width that the bench's script reads with ngspice's own measure in a plain run of the same branch at tt, within 2%.
+
+Layout of variant A
+-------------------
+
+ilkeep_rsdpffa_1 is drawn from the plan ``retention_flop_plan`` in src/cells/plans.cpp, in the three zones of the floorplan. The table gives the columns from left to right.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Zone
+     - Columns
+     - Bands
+   * - input
+     - SE inverter, the gates D, SE, SEB and SI of the two tri-state inverters, DP inverter, Q inverter, VVDD tie
+     - NMOS below, PMOS on the strip above. The NMOS band breaks at D2 and SI2, so that each column holds one gate net in both bands, and Metal2 joins the two pieces of each node
+   * - latch
+     - the island's VDD tie, the pass and retention devices and the latch NMOS over the strip cut, the latch PMOS in the island below, and P3, R1 and R2 in the lower band right of the island
+     - NMOS in the upper band over the cut, PMOS in the island, NMOS in the lower band beside the island
+   * - output
+     - PLB inverter, F inverter, T2's NMOS and its PMOS in columns of their own, SQ inverter, VVDD tie
+     - NMOS below, PMOS above
+
+The two latch PMOS are 0.15 um wide and the two latch NMOS 0.20 um, narrower than a contact, so the drawer widens the diffusion around each of their contacts. Poly carries the gates that the zones share. Two bars under the island join the pass gates (PL) and the retention gates (RETN), and bars above the upper band carry SE across the input zone, SB from the latch to the Q inverter, and PL from the latch to the PLB inverter and T2. The island's PMOS sources reach the island tie on Metal1 below the PMOS, and the tie is strapped to the VDD line. The latch NMOS sources rise to a Metal2 line at 2.50 um that drops to the VSS rail left of the island.
+
+The cell is 22.08 um wide, 64.92 um2, and the kit's sg13g2_sdfrbpq_1 is 16.80 by 3.78 um, 63.50 um2, so the ratio is 1.02. The area goal of 47.6 um2 is missed. The strip cut is 8.3 um wide, against the 5.5 to 6 um of the estimate, because the island holds its tie and two columns of pass and retention gates beside the PMOS, and the island tie's strap needs 0.85 um to the pass device's DN contact. The two VVDD ties of the strip pieces and two diffusion breaks add about 2 um, and the room that the drawer makes for the pins of SE, SI and PL adds about 1.4 um.
+
+Results on the extracted netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from ``signoff run signoff/ilkeep.toml`` on the commit that added this section, which simulates the netlist that ``signoff extract`` writes for this layout. The leakage bench now simulates variant A alone beside the kit flop, because the sign-off runs a bench on extracted netlists only when every cell that it names has a layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_hot
+   * - retention_a_errors
+     - 0
+     - 0
+     - 0
+   * - retention_a_disturb, kept node's excursion when RETN rises after the clear at wake (% of VDD)
+     - 25
+     - 7.60
+     - 6.61
+   * - retention_a_vvdd_off (mV)
+     - 50
+     - 1.1e-05
+     - 2.2e-05
+   * - chain_a_errors
+     - 0
+     - 0
+     - 0
+   * - chain_a_hold (ps)
+     - at least 0
+     - 124.4
+     - 201.6
+   * - chain_a_sq_lag, least and greatest
+     - 0.5 to 1.5
+     - 0.41 to 1.56
+     - 0.40 to 1.42
+   * - leakage_a_cell, worst kept state
+     - 0.1
+     - 0.049
+     - 0.028
+
+The SQ lag misses both of its limits. Wiring adds 3.0 fF to S and 1.7 fF to SB, about as much as their devices, and the 0.15 um latch PMOS then raises the node slowly after a write. Q falls up to 400 ps after PL rises at slow_hot, after the pulse has ended, so SQ follows Q after only 0.40 pulse widths, while for the other edge the last flop of the chain, whose SQ drives the output load, lags by up to 1.56 widths. The row stays in the pending list with these values.
+
+The standby currents are the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kept state
+     - A, tt (pA)
+     - kit flop powered, tt (pA)
+     - A, slow_hot (pA)
+     - kit flop powered, slow_hot (pA)
+   * - 1
+     - 14.41
+     - 489.3
+     - 80.36
+     - 2889.7
+   * - 0
+     - 22.86
+     - 462.4
+     - 71.84
+     - 2610.6
+
+The worst state gives 22.86 / 462.4 = 0.049 at tt and 80.36 / 2889.7 = 0.028 at slow_hot. A test of the project (``tests/python/test_bench_crosscheck.py``) checks the figure at one point. It takes the extracted flop keeping 1 at tt, finds its operating point with ngspice, simulates each extracted device that has a terminal on VDD alone at those node voltages, and sums their currents from VDD. The sum is 14.411 pA (12.481 pA from one latch PMOS and 1.930 pA from the other) against 14.409 pA from the bench.
 
 Open points
 -----------

@@ -26,7 +26,7 @@ AREA = "area"
 RULES: list[tuple[str, str]] = [
     ("NW_a", LENGTH), ("NW_b", LENGTH), ("NW_b1", LENGTH), ("NW_c", LENGTH),
     ("NW_d", LENGTH), ("NW_e", LENGTH), ("NW_f", LENGTH),
-    ("Act_a", LENGTH), ("Act_b", LENGTH), ("Act_d", AREA),
+    ("Act_a", LENGTH), ("Act_b", LENGTH), ("Act_c", LENGTH), ("Act_d", AREA),
     ("Gat_a", LENGTH), ("Gat_b", LENGTH), ("Gat_c", LENGTH), ("Gat_d", LENGTH),
     ("Gat_e", AREA),
     ("pSD_a", LENGTH), ("pSD_b", LENGTH), ("pSD_c", LENGTH), ("pSD_c1", LENGTH),

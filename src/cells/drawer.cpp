@@ -716,8 +716,12 @@ void Drawer::build_constraints()
                     if (left.right_contact)
                         constraints_.push_back(
                             {previous, column, left_length + contacted_gap(left, slot), "Cnt.f and Cnt.a" + where});
-                    else
+                    else if (left.y0 == slot.y0 && left.y1 == slot.y1)
                         constraints_.push_back({previous, column, left_length + rules::Gat_b, "Gat.b" + where});
+                    else
+                        constraints_.push_back({previous, column,
+                                                left_length + std::max<Coord>(rules::Gat_b, rules::Gat_d + rules::Act_c),
+                                                "Gat.d and Act.c beside the step between unequal widths" + where});
                 } else {
                     Coord left_end = end_extent(left);
                     Coord right_end = end_extent(slot);
@@ -1298,7 +1302,7 @@ std::unique_ptr<geometry::Cell> Drawer::draw()
     build_constraints();
 
     // Widen a gap beside a pin in steps of 0.05 um until a Metal2 track reaches the pin, each gap by at most
-    // one track pitch
+    // two track pitches, because the cell's centring moves the tracks as its width passes a site
     constexpr Coord step = 50;
     std::map<int, int> steps;
     while (true) {
@@ -1308,7 +1312,7 @@ std::unique_ptr<geometry::Cell> Drawer::draw()
         } catch (const PinRoom& room) {
             bool widened = false;
             for (int gap : room.gaps) {
-                if (gap < 1 || gap >= columns_ || plan_.pitches.count(gap) || (steps[gap] + 1) * step > row_.metal2_pitch)
+                if (gap < 1 || gap >= columns_ || plan_.pitches.count(gap) || (steps[gap] + 1) * step > 2 * row_.metal2_pitch)
                     continue;
                 ++steps[gap];
                 widening_[gap] += step;

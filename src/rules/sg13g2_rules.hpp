@@ -19,6 +19,7 @@ inline constexpr std::int64_t NW_e = 240;  // NW.e
 inline constexpr std::int64_t NW_f = 240;  // NW.f
 inline constexpr std::int64_t Act_a = 150;  // Act.a
 inline constexpr std::int64_t Act_b = 210;  // Act.b
+inline constexpr std::int64_t Act_c = 230;  // Act.c
 inline constexpr std::int64_t Act_d = 122000;  // Act.d (nm2)
 inline constexpr std::int64_t Gat_a = 130;  // Gat.a
 inline constexpr std::int64_t Gat_b = 180;  // Gat.b

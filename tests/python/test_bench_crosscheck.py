@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -14,11 +15,13 @@ sys.path.insert(0, str(REPO / "study"))
 import chain  # noqa: E402
 import leakage  # noqa: E402
 import retention  # noqa: E402
-from runner import CORNERS, bench_body, schematic, simulate  # noqa: E402
+from runner import CORNERS, PDK, bench_body, schematic, simulate  # noqa: E402
 from waveforms import read_table  # noqa: E402
 
 CELL = "ilkeep_rsdpffa_1"
 VDD = CORNERS["tt"][1]
+LEAKAGE_DECK = REPO / "benches" / "leakage.sp"
+EXTRACTED = REPO / "build" / "extracted" / f"{CELL}.spice"
 
 
 def flop_netlists() -> str:
@@ -30,6 +33,24 @@ def printed(text: str, name: str) -> float:
     if not match:
         pytest.fail(f"ngspice printed no {name}")
     return float(match[1])
+
+
+def current_from_vdd(folder: Path, devices: list, volts: dict[str, float]) -> float:
+    """Sum, in pA, the current drawn from VDD by each device with a terminal there, each simulated alone."""
+    total = 0.0
+    for name, drain, gate, source, body, model, *sizes in devices:
+        terminals = {"d": drain, "g": gate, "s": source, "b": body}
+        if "VDD" not in terminals.values():
+            continue
+        sources = "\n".join(f"v{key} {key} 0 {volts[node]:.12g}" for key, node in terminals.items())
+        drawn = " + ".join(f"i(v{key})" for key, node in terminals.items() if node == "VDD")
+        (folder / name).mkdir()
+        text = simulate(folder / name, "tt", f"{sources}\nxdevice d g s b {model} {' '.join(sizes)}\n"
+                        f".control\nop\nlet drawn = -({drawn})\nprint drawn\n.endc\n")
+        current = 1e12 * printed(text, "drawn")
+        print(f"{name}: {current:.3f} pA from VDD")
+        total += current
+    return total
 
 
 def test_leakage_matches_a_hand_sum_of_device_currents(tmp_path):
@@ -56,22 +77,60 @@ def test_leakage_matches_a_hand_sum_of_device_currents(tmp_path):
     volts |= {net: 0.0 for net in nets if net not in probes}
     print({net: round(value, 4) for net, value in sorted(volts.items())})
 
-    # Sum the current drawn from VDD by each device with a terminal there, each simulated alone at those voltages
-    total = 0.0
-    for name, drain, gate, source, body, model, *sizes in devices:
-        terminals = {"d": drain, "g": gate, "s": source, "b": body}
-        if "VDD" not in terminals.values():
-            continue
-        sources = "\n".join(f"v{key} {key} 0 {volts[node]:.12g}" for key, node in terminals.items())
-        drawn = " + ".join(f"i(v{key})" for key, node in terminals.items() if node == "VDD")
-        (tmp_path / name).mkdir()
-        text = simulate(tmp_path / name, "tt", f"{sources}\nxdevice d g s b {model} {' '.join(sizes)}\n"
-                        f".control\nop\nlet drawn = -({drawn})\nprint drawn\n.endc\n")
-        current = 1e12 * printed(text, "drawn")
-        print(f"{name}: {current:.3f} pA from VDD")
-        total += current
+    total = current_from_vdd(tmp_path, devices, volts)
 
     print(f"bench {figure:.3f} pA, hand sum {total:.3f} pA")
+    assert total == pytest.approx(figure, rel=0.1)
+
+
+def test_extracted_leakage_matches_a_hand_sum_at_the_operating_point(tmp_path, monkeypatch):
+    # Set PDK to the kit for the own ngspice runs, since a shell set up for sky130 leaves it at sky130A
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+
+    # Check the tools, the kit and the extracted netlist
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    models = PDK / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    if not models.is_file():
+        pytest.fail(f"{models} is missing; set PDK_ROOT to the folder that holds ihp-sg13g2")
+    if not EXTRACTED.is_file():
+        pytest.fail(f"{EXTRACTED} is missing; run signoff extract signoff/ilkeep.toml {CELL}")
+    netlist = EXTRACTED.read_text()
+    print(f"extracted netlist {EXTRACTED}")
+
+    # Run the leakage bench on the extracted netlist at tt
+    print("running the leakage bench on the extracted netlist at tt")
+    (tmp_path / "bench").mkdir()
+    simulate(tmp_path / "bench", "tt", netlist + bench_body(LEAKAGE_DECK))
+    figure = leakage.supply_pa(read_table(tmp_path / "bench" / "leakage.dat"), "a_one", VDD)
+
+    # Settle the copy keeping 1 alone at an operating point, wired as in the bench
+    deck = LEAKAGE_DECK.read_text()
+    instance = re.search(rf"(?m)^xaone (.*) {CELL}$", deck)[1].split()
+    supply = re.search(r"(?m)^vaone .*$", deck)[0]
+    devices = [line.split() for line in netlist.splitlines() if line.startswith("X")]
+    ports = re.search(rf"(?m)^\.subckt {CELL} (.*)$", netlist)[1].split()
+    nets = sorted({node for device in devices for node in device[1:5]})
+    probes = {net: (f"xaone.{net.lower()}" if net not in ports else instance[ports.index(net)]) for net in nets}
+    probes = {net: probe for net, probe in probes.items() if probe != "0"}
+    names = {net: f"volts{index}" for index, net in enumerate(probes)}
+    lines = [f"let {names[net]} = v({probe})" for net, probe in probes.items()]
+    lines += [f"print {name}" for name in names.values()] + ["let supplied = -i(vaone)", "print supplied"]
+    print("settling the extracted flop at an operating point")
+    (tmp_path / "state").mkdir()
+    state = simulate(tmp_path / "state", "tt", f"{netlist}xaone {' '.join(instance)} {CELL}\n{supply}\n"
+                    ".nodeset v(xaone.s)={vdd} v(xaone.sb)=0\n"
+                    f".control\nop\n" + "\n".join(lines) + "\n.endc\n")
+    volts = {net: printed(state, names[net]) for net in probes}
+    volts |= {net: 0.0 for net in nets if net not in probes}
+    print({net: round(value, 4) for net, value in sorted(volts.items())})
+    if abs(volts["s"] - VDD) > leakage.PASS_SHARE * VDD:
+        pytest.fail(f"the operating point keeps S at {volts['s']:.3f} V, not 1")
+
+    total = current_from_vdd(tmp_path, devices, volts)
+
+    print(f"bench {figure:.3f} pA, hand sum {total:.3f} pA, ratio {total / figure:.4f}, "
+          f"supply at the operating point {1e12 * printed(state, 'supplied'):.3f} pA")
     assert total == pytest.approx(figure, rel=0.1)
 
 

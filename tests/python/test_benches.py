@@ -1,7 +1,10 @@
 # Bench measurement tests
 from __future__ import annotations
 
+import re
+import shutil
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -302,24 +305,111 @@ def test_unpaired_states_are_refused():
         leakage.worst_ratio({1: 1.0}, {0: 1.0})
 
 
-def leakage_table(current_pa: float, node_volts: float) -> Table:
-    signals = {column: [(0, -current_pa * 1e-12)] for column, _, _ in leakage.COPIES.values()}
-    signals |= {node: [(0, node_volts)] for _, node, _ in leakage.COPIES.values()}
-    return table_of(signals, 1e-6)
+KIT_PA = {"kit_one": 400.0, "kit_zero": 500.0}
+
+
+def leakage_table(currents_pa: dict[str, float], levels: dict[str, float] | None = None, end: float = 1e-6) -> Table:
+    """Every copy draws a flat current, its state node held at the kept level unless levels gives another."""
+    levels = levels or {}
+    signals = {}
+    for copy, (current, node, kept) in leakage.COPIES.items():
+        signals[current] = [(0, -currents_pa[copy] * 1e-12)]
+        signals[node] = [(0, levels.get(copy, kept * VDD))]
+    return table_of(signals, end)
+
+
+def flop_currents(one_pa: float, zero_pa: float) -> dict[str, float]:
+    return {"a_one": one_pa, "a_zero": zero_pa} | KIT_PA
 
 
 def test_copy_that_lost_its_state_is_refused():
     with pytest.raises(BenchError, match="should keep 1"):
-        leakage.supply_pa(leakage_table(20.0, 0.0), "a_one", VDD)
+        leakage.supply_pa(leakage_table(flop_currents(20.0, 20.0), {"a_one": 0.0}), "a_one", VDD)
 
 
-def test_copy_that_draws_nothing_is_refused():
+@pytest.mark.parametrize("copy", ["a_one", "a_zero", "kit_one", "kit_zero"])
+@pytest.mark.parametrize("offset, accepted", [(-MV, True), (MV, False)])
+def test_state_at_the_edge_of_its_band(copy, offset, accepted):
+    distance = leakage.PASS_SHARE * VDD + offset
+    level = VDD - distance if leakage.COPIES[copy][2] else distance
+    table = leakage_table(flop_currents(20.0, 20.0), {copy: level})
+    print(f"{copy} state node at {level:.4f} V")
+    if accepted:
+        assert leakage.supply_pa(table, copy, VDD) == pytest.approx(KIT_PA.get(copy, 20.0))
+    else:
+        with pytest.raises(BenchError, match="should keep"):
+            leakage.supply_pa(table, copy, VDD)
+
+
+@pytest.mark.parametrize("current_pa", [0.0, -1e-3])
+def test_copy_that_draws_nothing_is_refused(current_pa):
     with pytest.raises(BenchError, match="feeds nothing"):
-        leakage.supply_pa(leakage_table(0.0, 0.0), "a_zero", VDD)
+        leakage.supply_pa(leakage_table(flop_currents(20.0, current_pa)), "a_zero", VDD)
 
 
-def test_supply_current_is_read_as_drawn():
-    assert leakage.supply_pa(leakage_table(20.0, VDD), "b_one", VDD) == pytest.approx(20.0)
+def test_least_current_is_read_as_drawn():
+    assert leakage.supply_pa(leakage_table(flop_currents(1e-3, 20.0)), "a_one", VDD) == pytest.approx(1e-3)
+
+
+def test_figures_hold_variant_a_and_the_kit_flop_alone():
+    result = leakage.figures(leakage_table(flop_currents(20.0, 25.0)), VDD)
+    print(result)
+    assert result == {"a_one_pa": pytest.approx(20.0), "a_zero_pa": pytest.approx(25.0),
+                      "kit_one_pa": pytest.approx(400.0), "kit_zero_pa": pytest.approx(500.0),
+                      "a_cell_ratio": pytest.approx(0.05)}
+
+
+@pytest.mark.parametrize("one_pa, zero_pa", [(40.0, 25.0), (20.0, 50.0)])
+def test_cell_ratio_takes_the_worst_state_in_either_order(one_pa, zero_pa):
+    result = leakage.figures(leakage_table(flop_currents(one_pa, zero_pa)), VDD)
+    assert result["a_cell_ratio"] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("share, past", [(0.99, False), (1.01, True)])
+def test_cell_ratio_either_side_of_its_limit(share, past):
+    with (REPO / "signoff" / "ilkeep.limits.toml").open("rb") as file:
+        limit = next(row["max"] for row in tomllib.load(file)["spec"] if row["name"] == "leakage_a_cell")
+    currents = flop_currents(0.5 * limit * KIT_PA["kit_one"], share * limit * KIT_PA["kit_zero"])
+    result = leakage.figures(leakage_table(currents), VDD)
+    print(f"a_cell_ratio {result['a_cell_ratio']:.5f} against at most {limit}")
+    assert (result["a_cell_ratio"] > limit) == past
+
+
+def test_table_without_a_copy_is_refused():
+    table = leakage_table(flop_currents(20.0, 25.0))
+    del table.columns["i(vazero)"]
+    with pytest.raises(BenchError, match="no column"):
+        leakage.figures(table, VDD)
+
+
+def test_run_that_ends_before_the_window_is_refused():
+    with pytest.raises(BenchError, match="outside the run"):
+        leakage.figures(leakage_table(flop_currents(20.0, 25.0), end=0.9e-6), VDD)
+
+
+@pytest.mark.parametrize("case", ["not_a_number", "short_row"])
+def test_garbled_leakage_table_fails_the_bench(monkeypatch, tmp_path, capsys, case):
+    shutil.copy(CASES / f"{case}.dat", tmp_path / "leakage.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert report("leakage", "leakage.dat", leakage.figures) == 1
+    captured = capsys.readouterr()
+    print(captured.err.strip())
+    assert captured.out == ""
+
+
+def test_deck_writes_what_the_script_reads_for_the_cells_of_its_bench():
+    deck = (REPO / "benches" / "leakage.sp").read_text().lower()
+    written = re.search(r"(?m)^wrdata leakage\.dat (.*)$", deck)[1].split()
+    read = [name for current, node, _ in leakage.COPIES.values() for name in (current, node)]
+    assert sorted(written) == sorted(read)
+
+    # Check that the deck instantiates exactly the project cells that the bench names
+    with (REPO / "signoff" / "ilkeep.toml").open("rb") as file:
+        bench = next(bench for bench in tomllib.load(file)["bench"] if bench["name"] == "leakage")
+    instantiated = set(re.findall(r"(?m)^x\S*\s.*\s(ilkeep_\w+)\s*$", deck))
+    print(f"deck instantiates {sorted(instantiated)}, bench names {bench['cell']}")
+    assert instantiated == set(bench["cell"]) == {"ilkeep_rsdpffa_1"}
 
 
 # Printing the figures

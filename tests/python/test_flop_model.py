@@ -37,11 +37,11 @@ def flop_views(run_generator, tmp_path_factory) -> Path:
     return out
 
 
-def test_flops_get_schematic_and_model_only(flop_views):
+def test_variant_a_gets_every_view_and_variant_b_schematic_and_model_only(flop_views):
     written = sorted(str(path.relative_to(flop_views)) for path in flop_views.rglob("*") if path.is_file())
     print(f"files in {flop_views}: {written}")
     expected = sorted([f"cdl/{cell}.cdl" for cell in FLOPS] + [f"verilog/{cell}.v" for cell in FLOPS]
-                      + ["lef/ilkeep_7t_site.lef"])
+                      + ["lef/ilkeep_7t_site.lef", "gds/ilkeep_rsdpffa_1.gds", "lef/ilkeep_rsdpffa_1.lef"])
     assert written == expected
 
 

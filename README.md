@@ -12,9 +12,10 @@ This release draws the cells below, with the sizes of the LEF that `make` writes
 |---|---|---|
 | ilkeep_inv_1 | Y = !A | 1.44 x 2.94 |
 | ilkeep_pgen_1 | PL pulses high on each rising CLK | 9.60 x 2.94 |
+| ilkeep_rsdpffa_1 | retention pulsed flop, scan and clear, variant A | 22.08 x 2.94 |
 | ilkeep_tap | ties the NWell strip to VVDD and the substrate to VSS | 1.44 x 2.94 |
 
-These cells have Liberty at tt and slow_hot and a datasheet in `doc/datasheets`. The pulse generator makes PL = CLK AND NOT(CLK delayed through five inverters), and `doc/flop_study.rst` gives the width of its pulse at the flops' pins. The two retention flops, `ilkeep_rsdpffa_1` (variant A) and `ilkeep_rsdpffb_1` (variant B, whose reset path has no retention device P3), have a schematic and a Verilog model but no layout yet, so `make` writes their CDL and Verilog and no GDS, LEF or Liberty. Their specs give the `variant` and the options `scan` and `clear`, each 0 or 1. `doc/flop_study.rst` gives their circuit, their sizes and the runs behind them.
+The inverter, the pulse generator and the tap have Liberty at tt and slow_hot and a datasheet in `doc/datasheets`. The pulse generator makes PL = CLK AND NOT(CLK delayed through five inverters), and `doc/flop_study.rst` gives the width of its pulse at the flops' pins. The retention flop `ilkeep_rsdpffa_1` (variant A) has a layout, a LEF and an extracted netlist, and its Liberty comes with variant B, so `make` does not characterise it yet. `ilkeep_rsdpffb_1` (variant B, whose reset path has no retention device P3) has a schematic and a Verilog model but no layout yet. The flops' specs give the `variant` and the options `scan` and `clear`, each 0 or 1, and the variant A plan draws only scan and clear both 1. `doc/flop_study.rst` gives their circuit, their sizes, variant A's layout and the runs behind them.
 
 Every cell has the supply pins below.
 
@@ -49,7 +50,7 @@ make          # install what is missing, build the generator, draw, extract and 
 make check    # run the unit tests, the Python tests and the sign-off
 ```
 
-`make cells` configures a fresh generator build, draws every cell and extracts it without characterisation. `make views` copies the rebuilt LEF, CDL, Verilog and datasheet views over the committed ones after a change to a spec or the generator. `make libs` characterises every drawn cell, copies the rebuilt Liberty over the committed files in `lib/`, and then does what `make views` does, so that the Verilog delays and datasheets follow the new Liberty.
+`make layouts` configures a fresh generator build, draws every cell and copies the rebuilt views over the committed ones, and `make cells` then extracts every drawn cell, without characterisation. Extraction compares each layout with its committed schematic and stops on a mismatch. `make views` copies the rebuilt LEF, CDL, Verilog and datasheet views over the committed ones after a change to a spec or the generator. `make libs` characterises every drawn cell but the flops, copies the rebuilt Liberty over the committed files in `lib/`, and then does what `make views` does, so that the Verilog delays and datasheets follow the new Liberty.
 
 ## Generator
 
