@@ -106,7 +106,7 @@ Plan retention_flop_plan(const Circuit& circuit, const CellSpec& spec)
                   ". | . | . | . | . | . | . | . | . | . | .";
     plan.islands.push_back({island_tie, latch_sb, island_tie, reset_plb});
 
-    // Keep the strap of the pass device's DN Metal1.b from the island tie's strap to the VDD line
+    // Hold the pass device's DN strap M1.b from the island tie's strap to the VDD line
     plan.pitch(pass1, 0.85);
 
     // Input zone

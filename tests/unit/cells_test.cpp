@@ -157,6 +157,13 @@ TEST(Cells, FlopVariantBHasNoLayoutAndIsRefused)
     EXPECT_TRUE(names_all(message, {path, "family", "retention_flop/B", "no layout"}));
 }
 
+TEST(Cells, FlopPlanRefusesAVariantAWithoutScan)
+{
+    std::string path = source_path("tests/cases/specs/flop_a_no_scan.toml");
+    std::string message = runtime_error_of([&] { cell_of(path, real_row()); });
+    EXPECT_TRUE(names_all(message, {path, "options.scan", "scan and clear"})) << message;
+}
+
 // Every spec with a layout
 
 // Keep a spec that does not read, so that its own test reports the error instead of the listing failing.
