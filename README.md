@@ -103,13 +103,13 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `
 
 ## Benches
 
-The benches of the specification are ngspice decks in `benches/`, each with a Python script that reads the waveforms the deck writes and prints the figures that the specification's rows name. The sign-off runs them at tt and slow_hot, on the extracted netlist of a cell that has a layout and on its schematic until then.
+The benches of the specification are ngspice decks in `benches/`, each with a Python script that reads the waveforms the deck writes and prints the figures that the specification's rows name. The sign-off runs them at tt and slow_hot, on the extracted netlists when every cell of a bench has a layout, and on the schematics until then.
 
 | Bench | Deck | Figures |
 |---|---|---|
 | retention_a, retention_b | `benches/retention_a.sp`, `benches/retention_b.sp` | errors, disturb_pct, vvdd_sleep_mv |
 | chain_a, chain_b | `benches/chain_a.sp`, `benches/chain_b.sp` | errors, hold_margin_ps, sq_lag_ratio |
-| leakage | `benches/leakage.sp` | a_cell_ratio, b_cell_ratio, and each copy's current in pA |
+| leakage | `benches/leakage.sp` | a_cell_ratio, and each copy's current in pA. The bench holds variant A alone until variant B is drawn, so that it runs on A's extracted netlist |
 | pulse | `benches/pulse.sp` | capture_margin, and the pulse and capture widths in ps |
 
 To run one bench while you design, use `signoff sim signoff/ilkeep.toml retention_a`. The sizing study's scripts are in `study/` and are described in `doc/flop_study.rst`.
