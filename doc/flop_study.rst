@@ -464,7 +464,7 @@ T2 supplies the hold margin only in part. With T2 held on (the sign-off's faults
 Faults
 ~~~~~~
 
-The sign-off plants each fault in a copy of the project, builds it with ``make cells`` and runs the row that must fail. A patch of the circuit also changes the variant A plan, so that the layout follows the schematic and the row runs on the extracted netlist. The layout fault is built with ``make layouts``, which draws without extracting, because extraction stops on the mismatch that lvs must find. The results below are from ``signoff run signoff/ilkeep.toml --only faults`` with variant A drawn.
+The sign-off plants each fault in a copy of the project, builds it with ``make cells`` and runs the row that must fail. A patch of the circuit also changes the variant A plan, so that the layout follows the schematic and the row runs on the extracted netlist. The layout fault is built with ``make layouts``, which draws without extracting, because extraction stops on the mismatch that lvs must find. The results below are from the faults check of the sign-off in the CI run on a clean clone of commit be1488a.
 
 .. list-table::
    :header-rows: 1
@@ -570,12 +570,12 @@ ilkeep_rsdpffa_1 is drawn from the plan ``retention_flop_plan`` in src/cells/pla
 
 The two latch PMOS are 0.15 um wide and the two latch NMOS 0.20 um, narrower than a contact, so the drawer widens the diffusion around each of their contacts. Poly carries the gates that the zones share. Two bars under the island join the pass gates (PL) and the retention gates (RETN), and bars above the upper band carry SE across the input zone, SB from the latch to the Q inverter, and PL from the latch to the PLB inverter and T2. The island's PMOS sources reach the island tie on Metal1 below the PMOS, and the tie is strapped to the VDD line. The latch NMOS sources rise to a Metal2 line at 2.50 um that drops to the VSS rail left of the island.
 
-The cell is 22.08 um wide, 64.92 um2, and the kit's sg13g2_sdfrbpq_1 is 16.80 by 3.78 um, 63.50 um2, so the ratio is 1.02. The area goal of 47.6 um2 is missed. The island is 3.5 um wide, because it holds its tie and two columns of pass and retention gates beside the PMOS, and the island tie's strap needs 0.85 um to the pass device's DN contact. The strip cut around it is therefore 7.1 um wide, against the 5.5 to 6 um of the estimate. The two VVDD ties of the strip pieces take about 0.8 um each, and the room that the drawer makes for the pins of SE, SI and PL adds about 1.4 um. These widths were read from the drawn GDS.
+The cell is 22.08 um wide, 64.92 um2, and the kit's sg13g2_sdfrbpq_1 is 16.80 by 3.78 um, 63.50 um2, so the ratio is 1.02. The area goal of 47.6 um2 is missed. The island is 3.5 um wide, because it holds its tie and two columns of pass and retention gates beside the PMOS, and the island tie's strap needs 0.85 um to the pass device's DN contact. The strip cut around it is therefore 7.1 um wide, against the 5.5 to 6 um of the estimate. The two VVDD ties of the strip pieces take about 0.8 um each, and the room that the drawer makes for the pins of SE, SI and PL adds about 1.4 um. These widths were read from the GDS drawn at commit be1488a.
 
 Results on the extracted netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from ``signoff run signoff/ilkeep.toml`` on the commit that added this section, which simulates the netlist that ``signoff extract`` writes for this layout. The leakage bench now simulates variant A alone beside the kit flop, because the sign-off runs a bench on extracted netlists only when every cell that it names has a layout.
+The figures below come from the sign-off in the CI run on a clean clone of commit be1488a, which simulates the netlist that ``signoff extract`` writes for this layout. The leakage bench now simulates variant A alone beside the kit flop, because the sign-off runs a bench on extracted netlists only when every cell that it names has a layout.
 
 .. list-table::
    :header-rows: 1
