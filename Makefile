@@ -10,6 +10,11 @@ JOBS ?= $(shell nproc)
 TEMPLATE := template/ilkeep_7t.toml
 SPECS := $(sort $(wildcard specs/*.toml))
 CELLS := $(basename $(notdir $(SPECS)))
+
+# Extract only these cells, as a fault's build does for the cells that its patch touches. Every cell is
+# still drawn, which takes under a second, because the Verilog delays need every model.
+ONLY ?= $(CELLS)
+GENERATOR_TARGETS ?=
 ILKEEP := $(GENERATOR_BUILD)/ilkeep
 SIGNOFF_CONFIG := signoff/ilkeep.toml
 TIMED := tools/timed.sh
@@ -22,7 +27,7 @@ deps:
 	$(TIMED) install tools/install_deps.sh
 
 generator:
-	$(TIMED) generator bash -c 'cmake -S . -B $(GENERATOR_BUILD) -DCMAKE_BUILD_TYPE=Release && cmake --build $(GENERATOR_BUILD) -j $(JOBS)'
+	$(TIMED) generator bash -c 'cmake -S . -B $(GENERATOR_BUILD) -DCMAKE_BUILD_TYPE=Release && cmake --build $(GENERATOR_BUILD) -j $(JOBS) $(GENERATOR_TARGETS)'
 
 # Take the Verilog delays and the datasheets from the committed Liberty, which the sign-off holds to the rebuilt one
 draw: generator
@@ -31,10 +36,11 @@ draw: generator
 	$(TIMED) datasheets python3 -m char.datasheet --out $(BUILD)/datasheets
 
 # List the drawn cells at recipe time, because cells without a layout get no GDS from draw
-DRAWN = $$(for cell in $(CELLS); do if [ -f $(BUILD)/gds/$$cell.gds ]; then echo $$cell; fi; done)
+DRAWN = $$(for cell in $(ONLY); do if [ -f $(BUILD)/gds/$$cell.gds ]; then echo $$cell; fi; done)
 
 extract: draw
-	$(TIMED) extract signoff extract $(SIGNOFF_CONFIG) $(DRAWN)
+	cells="$(DRAWN)"; if [ -n "$$cells" ]; then $(TIMED) extract signoff extract $(SIGNOFF_CONFIG) $$cells; \
+	else echo "extract: none of $(ONLY) has a layout"; fi
 
 # Leave the flops out, because the characteriser has no sequential cells yet
 SEQUENTIAL := ilkeep_rsdpffa_1 ilkeep_rsdpffb_1
@@ -43,14 +49,15 @@ CHARACTERISED = $$(for cell in $(filter-out $(SEQUENTIAL),$(CELLS)); do if [ -f 
 characterise: extract
 	$(TIMED) characterise python3 -m char --build $(BUILD) $(CHARACTERISED)
 
-# Configure a fresh generator folder, because a copied one rebuilds the sources it was made from. Copy the
-# rebuilt views before extracting, because extraction compares each layout with the committed schematic.
+# Configure a fresh generator folder, because a copied one rebuilds the sources it was made from, and
+# build the generator alone. Copy the rebuilt views before extracting, because extraction compares each
+# layout with the committed schematic.
 layouts:
 	rm -rf $(GENERATOR_BUILD)
-	$(MAKE) views
+	$(MAKE) views GENERATOR_TARGETS="--target ilkeep"
 
 cells: layouts
-	$(MAKE) extract
+	$(MAKE) extract GENERATOR_TARGETS="--target ilkeep"
 
 # Copy the rebuilt views over the committed ones
 views: draw

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from waveforms import BenchError, Table, crossings, read_table, run_folder, supply, value_at  # noqa: E402
+from waveforms import BenchError, Table, cpu_seconds, crossings, print_figures, read_table, run_folder, supply, value_at  # noqa: E402
 
 PINS = 4
 
@@ -116,13 +116,13 @@ def figures(folder: Path, vdd: float) -> dict[str, list[float]]:
 def main() -> int:
     print("pulse: kit sg13g2_buf_2 cells stand in for ilkeep_buf_2 in every branch", flush=True)
     try:
-        result = figures(run_folder(), supply())
+        folder = run_folder()
+        result = figures(folder, supply())
+        result["cpu_s"] = cpu_seconds(folder, 2)
     except BenchError as error:
         print(f"pulse: error: {error}", file=sys.stderr)
         return 1
-    for name, values in result.items():
-        for value in values:
-            print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

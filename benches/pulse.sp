@@ -41,6 +41,7 @@ set steps = 8
 tran 5p $&generator_end 0 10p
 wrdata pulse.dat v(clk) v(pl) v(pin0) v(pin1) v(pin2) v(pin3)
 destroy all
+rusage
 
 * Swap the generator for the capture branch. Reset reads the deck again, so the search simulates
 * the capture branch alone.
@@ -104,6 +105,6 @@ foreach case $straddled
   echo capture {$case}: the source pulse captures at $above s and not at $below s
 end
 
-* Run time
+* Run time of the capture branch
 rusage
 .endc

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -121,14 +122,44 @@ def run_folder() -> Path:
     return Path(text)
 
 
-def report(bench: str, data: str, compute: Callable[[Table, float], dict]) -> int:
-    """Read the deck's table from the run folder, print each figure as 'name = value', and return the exit code."""
-    try:
-        figures = compute(read_table(run_folder() / data), supply())
-    except BenchError as error:
-        print(f"{bench}: error: {error}", file=sys.stderr)
-        return 1
+def cpu_seconds(folder: Path, reports: int = 1) -> float:
+    """The simulator's analysis time, summed over the rusage reports in its log.
+
+    A deck reports once before each reset and once at the end, because reset starts the count again."""
+    path = folder / "run.log"
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    found = re.findall(r"(?m)^Total analysis time \(seconds\) = (\S+)\s*$", path.read_text(errors="replace"))
+    if not found:
+        raise BenchError(f"{path}: no rusage report of the analysis time")
+    if len(found) != reports:
+        raise BenchError(f"{path}: {len(found)} rusage reports of the analysis time, not {reports}")
+    total = 0.0
+    for text in found:
+        try:
+            seconds = float(text)
+        except ValueError:
+            raise BenchError(f"{path}: analysis time '{text}' is not a number") from None
+        if not math.isfinite(seconds) or seconds < 0:
+            raise BenchError(f"{path}: analysis time {seconds} s is not a duration")
+        total += seconds
+    return total
+
+
+def print_figures(figures: dict) -> None:
     for name, values in figures.items():
         for value in values if isinstance(values, list) else [values]:
             print(f"{name} = {value:.6g}")
+
+
+def report(bench: str, data: str, compute: Callable[[Table, float], dict], reports: int = 1) -> int:
+    """Read the deck's table from the run folder, print each figure as 'name = value' and the CPU time, and return the exit code."""
+    try:
+        folder = run_folder()
+        figures = compute(read_table(folder / data), supply())
+        figures["cpu_s"] = cpu_seconds(folder, reports)
+    except BenchError as error:
+        print(f"{bench}: error: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
     return 0

@@ -177,3 +177,52 @@ A further design review read the plan's cell layout and the template after the i
      - medium
      - Every gap is filled with ilkeep_fill_1 and ilkeep_fill_2, and the block's script joins the VDD lines to Metal4 straps, since pdn draws no shape on them.
      - routed, not built yet
+
+Review of the drawn flop and the revised benches
+------------------------------------------------
+
+After variant A was drawn, a further review measured it against the kit flop on the paper's bench, routed a 16-bit bank of it with OpenROAD, ran its retention bench in 30 mismatch samples and drew random single-device faults. The floorplan, bench and sign-off parts of the plan were then revised and read again against the specification and the locked limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR24
+     - A fault patch of the circuit alone fails its own build, because the generator refuses a spec that sizes a device the circuit lacks and a plan whose nets differ from the circuit's. Such a fault is a crash and no catch.
+     - medium
+     - A circuit fault patch changes the circuit, the spec and the plan together, so that schematic and layout follow each other and LVS stays clean.
+     - the [[fault]] entries, each built in a copy of the project by the sign-off's faults check, DR24_FAULTS
+   * - DR25
+     - A bank of 16 flops needs about 15.6 um of header width for 10% droop, and that width leaks about 0.37 nA a bit at slow_hot against the 0.43 nA that the bit row allows, so the droop and bit leakage rows can hardly both hold.
+     - high
+     - The header study measures both rows, with the header's width and length and the VVDD wiring's capacitance as free choices, and a decap fill cell joins the first release where no width meets both.
+     - header_droop, leakage_a_bit and leakage_b_bit, not built yet (ilkeep_hdrsw_4 is not drawn)
+   * - DR26
+     - Thirty mismatch samples of both flops' retention bench with a 50 us sleep each, resistive netlists and five fault copies that redraw every cell could exceed the sign-off's 30 minutes on 2 cores, and ngspice's default step ceiling would make one sleep cost hours.
+     - high
+     - The sleep is simulated with a 10 ns step ceiling and breakpoints at the source edges, each bench prints its CPU time, the README keeps the sign-off's budget as runs times seconds, and each fault's build draws and extracts only the cells that its patch touches.
+     - DR26_RUN
+   * - DR27
+     - The benches judged every output in every mode, while Q and SQ float in sleep, so a correct flop failed in sleep. The model, if it kept the state on its outputs there, would show a Q that the silicon does not drive.
+     - medium
+     - Q and SQ are judged wherever VVDD is on, and not from the header turning off until VVDD is back within 5% of the supply, where S and SB are judged instead. The model with power pins drives X on Q and SQ while VVDD is off and shows the kept state again after wake.
+     - retention_a_errors and retention_a_mismatch on variant A's extracted netlist and retention_b_errors on variant B's schematic, with the script's tests in ``tests/python/test_retention_bench.py``, and ``tests/python/test_flop_model.py`` for the model
+   * - DR28
+     - The routed check needs a block that uses every row cell, but the block's fill cells and ilkeep_buf_2 were to be drawn only after the central cells, which would leave gaps in the rows and the PL branches without buffers.
+     - medium
+     - The fill cells are drawn with the first block, as the tap was with the first cell, and the first block drives PL through pairs of ilkeep_inv_1 until ilkeep_buf_2 exists.
+     - routed, not built yet
+   * - DR29
+     - The first flop's long Metal2 wires on the 1.26 um track covered SI and PL, so OpenROAD's detailed router found no access point for either pin in any of 16 flops and stopped.
+     - high
+     - Internal wiring runs on poly and Metal1, Metal2 never crosses a signal pin, and OpenROAD's pin access on the template's tracks is a test of every drawn cell.
+     - the pin access test of the block flow, not built yet, and the redrawn variant A
+   * - DR30
+     - The retention bench's ideal 120 ps pulse was 1.06 times the least capture width of the extracted flop, and one of 30 mismatch samples at tt failed to capture, while the drawn generator gives about 240 ps at the pins.
+     - high
+     - The retention bench takes PL from the drawn generator through a bank's buffer branch, and its rows run in 30 mismatch samples at tt.
+     - DR30_RUN

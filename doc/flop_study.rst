@@ -446,20 +446,24 @@ The standby currents behind the last row are, for a kept 1 and a kept 0, 15.6 an
 Retention sequence
 ~~~~~~~~~~~~~~~~~~
 
-The retention bench runs the sequence of Section IV of the paper once on a flop that keeps 1 and once on a flop that keeps 0. Three functional cycles capture D, with SI toggling against it. RETN falls, CLR is pulsed while the header is still on, and the header turns off. A bench switch then pulls VVDD to VSS for the 50 us sleep. The switch opens, the header turns on, CLR is pulsed again, RETN rises, SE rises, three shift cycles load SI, and a final CLR clears the flop. Every input comes through a kit 4x buffer on VDD, every output has 10 fF, and D toggles every cycle.
+The retention bench runs the sequence of Section IV of the paper on two flops at once, one that keeps 1 and one that keeps 0. Three functional cycles capture D, with SI toggling against it. RETN falls, and D and SI both take the level opposite to the kept state. A clock edge then sends a pulse while RETN is low and VVDD is on, CLR is pulsed, and the header turns off. A bench switch pulls VVDD to VSS for the 50 us sleep. The switch opens, the header turns on, a second clock edge sends a pulse with RETN still low, CLR is pulsed again, RETN rises, SE rises, three shift cycles load SI, and a final CLR clears the flop. Each clear lasts 2 ns, because SQ of the extracted variant A settles about 0.9 ns after CLR rises at slow_hot, and a 1 ns clear left SQ of the copy keeping 0 at 0.22 V when it was judged.
 
-The bench script judges Q against a reference model of the flop 100 ps before every input edge that follows 0.5 ns of steady inputs, and at the end, wherever VVDD has been within 10% of the supply for 0.5 ns. A sample counts as an error when Q lies more than 10% of the supply from the expected rail. The disturbance is the largest excursion of S or SB toward the other rail from RETN rising to the next input edge. The highest VVDD in sleep is taken from 1 us after the switch closes to 1 ns before it opens.
+PL comes from the extracted ilkeep_pgen_1 on VVDD. The generator drives the four buffer branches of a bank, with kit sg13g2_buf_2 cells standing in for ilkeep_buf_2. The first branch carries 10 fF of wire in four pieces and the PL pins of both copies and of two more flops of the same variant, and the other three branches carry their wire alone. The clock and every other input come through a kit 4x buffer on VDD, Q and SQ have 10 fF each, and D toggles every cycle. A kit PMOS of 4.2 um (14 fingers) stands in for ilkeep_hdrsw_4. Behind it, the generator's current at each clock edge droops VVDD to about 0.96 V at tt.
+
+The bench script judges every output against a reference model of the flop. It samples 100 ps before every edge of CLK and of the flop's inputs that follows 0.5 ns of steady inputs, and at the end. S and SB are judged at every sample and every 5 us while the header is off. Q and SQ are judged at every sample except from the header turning off until VVDD is back within 5% of the supply, where they float. A sample counts as an error when the node lies more than 10% of the supply from the expected rail, and the script prints the errors of each node beside their sum. The disturbance is the largest excursion of S or SB toward the other rail from RETN rising to the next input edge. The highest VVDD in sleep is taken from 1 us after the switch closes to 1 ns before it opens. The script also prints the number of pulses that reach the copies' PL pins while RETN is low and VVDD is on, which is 4 for a correct run.
 
 The disturbance is larger in variant A. At wake its clear discharges N3, between P3 and R1, and N3 shares charge with S when RETN rises. In variant B the clear discharges N2 behind P2 instead.
+
+The sign-off runs the sequence at tt and slow_hot and in 30 mismatch samples at tt (retention_a_mismatch and retention_b_mismatch). One run of the extracted variant A takes about 19 s of CPU time at tt and 22 s at slow_hot.
 
 Scan chain
 ~~~~~~~~~~
 
-The chain bench shifts a toggling pattern through four flops joined from SQ to SI, after a clear. Each flop gets PL from a kit 2x buffer of its own, and each further flop's buffer carries 10 fF more of wire, so that PL reaches every flop later than the flop that feeds its SI. The ideal pulse is 135 ps wide at tt and 280 ps at slow_hot, which gives 2.5 times the least capture width at the pins, the widest that the pulse rule allows and the worst case for hold. The retention bench uses 120 and 220 ps, about twice the least capture width.
+The chain bench shifts a toggling pattern through four flops joined from SQ to SI, after a clear, and runs the chain twice in one deck. In the first run ilkeep_pgen_1, with CLK through a kit 4x buffer, drives one kit sg13g2_buf_2 per flop, which stands in for ilkeep_buf_2. Each further flop's buffer carries 10 fF more of wire, so that PL reaches every flop later than the flop that feeds its SI. In the second run an ideal pulse drives the same buffers. A short run first measures the pins, and the deck then corrects the source so that the widest pin sees 2.5 times the least capture width of the pulse bench, the widest pulse that the pulse rule allows and the worst case for hold. That least width was 151.1 ps at tt and 244.5 ps at slow_hot in ``signoff sim signoff/ilkeep.toml pulse`` with variant A extracted, so the pins see about 378 and 611 ps.
 
-The hold margin is the time from PL falling at a flop's own pin to its SI changing, taken over every later flop and shift. The SQ lag is the delay from Q to SQ over the pulse width at the same flop. Q changes about 200 ps after PL rises at tt, near or after the end of the pulse, because the latch resolves only after the pass devices have pulled one side low. The SQ inverter is therefore 0.25 um long, which delays SQ enough to keep the lag between 0.5 and 1.5 pulse widths and adds hold margin. Its NMOS is the weaker side, so that SQ falls later after Q, which falls later than it rises, and the lag is alike for both edges.
+A bit is wrong when Q or SQ lies more than 10% of the supply from the shifted pattern, or when SQ does not follow a change of Q, and wrong bits are counted over both runs. The hold margin is the time from PL falling at a flop's own pin to its SI changing, and the bench takes the least over every later flop, every shift and both runs. The SQ lag is the delay from Q to SQ over the pulse width at the same flop. It is judged on the generated run, because that is the pulse that you get in a block. Q changes about 200 ps after PL rises at tt, near the end of the pulse, because the latch resolves only after the pass devices have pulled one side low. The SQ inverter is therefore 0.25 um long, which delays SQ enough to keep the lag near one pulse width and adds hold margin. Its NMOS is the weaker side, so that SQ falls later after Q, which falls later than it rises, and the lag is alike for both edges.
 
-T2 supplies the hold margin only in part. With T2 held on (the sign-off's faults bypass_t2_a and bypass_t2_b), SQ follows S during the pulse, but S resolves late, so the margin at the widest pulse falls to 23 ps at tt and 9 ps at slow_hot in variant A on its schematic, and to 8 ps and -16 ps in variant B. On variant A's extracted netlist the latch resolves later still, and the margin with T2 held on is 84 ps at tt and 64 ps at slow_hot. The sign-off therefore catches this fault in variant B only, and the miss in variant A stands in the pending list. With T2 the margin is 108 ps or more at every corner on the schematics, and 124 ps at tt and 202 ps at slow_hot on variant A's extracted netlist.
+The margin hardly changes with the width of the pulse, because T2 keeps SQ from following until PL falls at the flop that drives it, so the PL skew and the delay from T2 to SQ set it. With T2 held on (faults bypass_t2_a and bypass_t2_b), SQ follows S during the pulse. On variant B's schematic the margin then falls to -178 ps at tt and -289 ps at slow_hot at the widest pulse, and to -43 and -69 ps at the generated pulse, in a run of the patched schematic outside the sign-off. No bit goes wrong, because the later flop does not take the early SI in what remains of its pulse, so the hold row is the one that catches the fault.
 
 Faults
 ~~~~~~

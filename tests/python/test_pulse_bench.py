@@ -96,8 +96,9 @@ def write_capture(folder: Path, case: str, outcome: str, width: float, captured:
 
 
 def write_run(folder: Path, generator_width: float, least: dict[str, float], gap: float = 2 * PS) -> Path:
-    """A whole run folder: the generator table and, for each case, its least pass and greatest fail."""
+    """A whole run folder: the generator table, the simulator's log and, for each case, its least pass and greatest fail."""
     write_generator(folder, generator_width)
+    (folder / "run.log").write_text("Total analysis time (seconds) = 9.0\nTotal analysis time (seconds) = 12.5\n")
     for case, width in least.items():
         write_capture(folder, case, "pass", width)
         write_capture(folder, case, "fail", width - gap)
@@ -197,14 +198,15 @@ def test_script_prints_every_figure(tmp_path):
     assert printed["capture_margin"] == pytest.approx([2.0, 2.0], rel=1e-5)
     assert printed["least_capture_ps"] == pytest.approx([120], rel=1e-5)
     assert printed["width_ps"] == pytest.approx([240, 240], rel=1e-5)
+    assert printed["cpu_s"] == [21.5]
     assert set(printed) == {"width_ps", "capture_a1_ps", "capture_a0_ps", "capture_b1_ps", "capture_b0_ps",
-                            "least_capture_ps", "capture_margin"}
+                            "least_capture_ps", "capture_margin", "cpu_s"}
     assert "stand in for ilkeep_buf_2" in result.stdout
 
 
 # Missing and garbled files
 
-@pytest.mark.parametrize("name", ["pulse.dat", "capture_a0_pass.dat", "capture_b1_fail.dat"])
+@pytest.mark.parametrize("name", ["pulse.dat", "capture_a0_pass.dat", "capture_b1_fail.dat", "run.log"])
 def test_missing_file_fails(tmp_path, name):
     (write_run(tmp_path, 200 * PS, EVEN) / name).unlink()
     result = run_script(tmp_path)
