@@ -103,16 +103,23 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `
 
 ## Benches
 
-The benches of the specification are ngspice decks in `benches/`, each with a Python script that reads the waveforms the deck writes and prints the figures that the specification's rows name. The sign-off runs them at tt and slow_hot, on the extracted netlists when every cell of a bench has a layout, and on the schematics until then.
+The benches of the specification are ngspice decks in `benches/`, each with a Python script that reads the waveforms the deck writes and prints the figures that the specification's rows name. The sign-off runs them at tt and slow_hot, on the extracted netlists when every cell of a bench has a layout, and on the schematics until then. The retention rows also run in 30 mismatch samples at tt. Every script also prints `cpu_s`, the simulator's analysis time of the run.
 
 | Bench | Deck | Figures |
 |---|---|---|
-| retention_a, retention_b | `benches/retention_a.sp`, `benches/retention_b.sp` | errors, disturb_pct, vvdd_sleep_mv |
-| chain_a, chain_b | `benches/chain_a.sp`, `benches/chain_b.sp` | errors, hold_margin_ps, sq_lag_ratio |
-| leakage | `benches/leakage.sp` | a_cell_ratio, and each copy's current in pA. The bench holds variant A alone until variant B is drawn, so that it runs on A's extracted netlist |
+| retention_a, retention_b | `benches/retention_a.sp`, `benches/retention_b.sp` | errors (with q_errors, sq_errors, s_errors and sb_errors), disturb_pct, vvdd_sleep_mv, retn_low_pulses |
+| chain_a, chain_b | `benches/chain_a.sp`, `benches/chain_b.sp` | errors, hold_margin_ps (with the margin of each run), sq_lag_ratio, and the pin widths of the generated and the widest pulse |
+| leakage | `benches/leakage.sp` | a_cell_ratio, and each copy's current in pA 10 us and 100 us into the sleep |
+| compare | `benches/compare.sp` | a_delay_ratio, a_energy_ratio, a_pdp_ratio, a_idle_ratio, and the delays, energies and idle currents behind them |
 | pulse | `benches/pulse.sp` | capture_margin, and the pulse and capture widths in ps |
 
+The retention, chain and compare benches take PL from the extracted ilkeep_pgen_1 through kit sg13g2_buf_2 branches, which stand in for ilkeep_buf_2 until that cell exists, and a kit PMOS of 4.2 um stands in for ilkeep_hdrsw_4. The leakage and compare benches hold variant A alone until variant B is drawn, so that they run on A's extracted netlist.
+
 To run one bench while you design, use `signoff sim signoff/ilkeep.toml retention_a`. The sizing study's scripts are in `study/` and are described in `doc/flop_study.rst`.
+
+### Budget
+
+BUDGET_TABLE
 
 ## Rules and template
 
