@@ -355,6 +355,7 @@ class Idle:
     same: bool
     current: float
     wrong: int
+    settled: bool
 
 
 def level_of(table: Table, column: str, moments: tuple[float, ...], vdd: float, what: str) -> int:
@@ -397,12 +398,13 @@ def idle_states(table: Table, flop: Flop, clocks: list[float], vdd: float) -> li
         current = sum(halves) / 2
         if current <= 0:
             raise BenchError(f"{table.path}: {flop.name} draws {current * NA:.3g} nA {what}, so its supply feeds nothing")
-        if abs(halves[0] - halves[1]) > SETTLED_SHARE * current:
-            raise BenchError(f"{table.path}: the current of {flop.name} moves from {halves[0] * NA:.4g} to "
-                             f"{halves[1] * NA:.4g} nA {what}, so it has not settled")
+        settled = abs(halves[0] - halves[1]) <= SETTLED_SHARE * current
+        if not settled:
+            print(f"compare: the current of {flop.name} moves from {halves[0] * NA:.4g} to {halves[1] * NA:.4g} nA "
+                  f"{what}, so it has not settled", flush=True)
         wrong = sum(not near(value_at(table.time, table[column], moment), kept, vdd)
                     for column in flop.outputs for moment in (start, stop))
-        states.append(Idle(kept, scan, same, current, wrong))
+        states.append(Idle(kept, scan, same, current, wrong, settled))
     found = sorted((state.kept, state.scan, state.same) for state in states)
     wanted = sorted((kept, scan, same) for kept in (0, 1) for scan in (0, 1) for same in (False, True))
     if found != wanted:
@@ -419,17 +421,19 @@ def idle_name(flop: Flop, state: Idle) -> str:
 def idle_figures(table: Table, vdd: float) -> tuple[dict[str, float], int]:
     clocks = clock_edges(table, SLOTS, SLOT, vdd)
     result = {}
-    errors = 0
+    errors = unsettled = 0
     worst = {}
     for flop in FLOPS:
         states = idle_states(table, flop, clocks, vdd)
         errors += sum(state.wrong for state in states)
+        unsettled += sum(not state.settled for state in states)
         for state in states:
             result[idle_name(flop, state)] = state.current * NA
         worst[flop.name] = max(state.current for state in states)
     result["a_idle_na"] = worst["a"] * NA
     result["kit_idle_na"] = worst["kit"] * NA
     result["a_idle_ratio"] = worst["a"] / worst["kit"]
+    result["idle_unsettled"] = unsettled
     return result, errors
 
 

@@ -387,7 +387,7 @@ The specs' sizes follow from these runs.
 Bench results
 -------------
 
-The sign-off runs the project's benches at tt and slow_hot, on the schematic until a flop has a layout. Until ilkeep_hdrsw_4 exists, a kit PMOS header (4.2 um, 14 fingers) stands in for it, an ideal pulse stands in for ilkeep_pgen_1 in the retention and chain benches, and kit buffers (sg13g2_buf_4 on the inputs, sg13g2_buf_2 for PL in the chain) drive the flops. The figures below are the schematics' figures, from ``signoff run signoff/ilkeep.toml`` at commit 26ac769 (items ROW/schematic), before variant A had a layout. Variant A's figures on its extracted netlist are given in Layout of variant A, and the leakage bench no longer simulates variant B.
+The sign-off runs the project's benches at tt and slow_hot, on the schematic until a flop has a layout. The figures below are the schematics' figures, from ``signoff run signoff/ilkeep.toml`` at commit 26ac769 (items ROW/schematic), before variant A had a layout and before the benches took PL from ilkeep_pgen_1. At that commit an ideal pulse stood in for the generator in the retention and chain benches, and the leakage bench started its sleep from initial conditions. Variant A's figures on its extracted netlist, with the benches as they are now, are given in Layout of variant A.
 
 .. list-table::
    :header-rows: 1
@@ -441,7 +441,7 @@ The sign-off runs the project's benches at tt and slow_hot, on the schematic unt
      - 0.053
      - 0.028
 
-The standby currents behind the last row are, for a kept 1 and a kept 0, 15.6 and 24.3 pA (A) and 14.7 and 24.3 pA (B) at tt, and 80.9 and 72.5 pA (A) and 76.6 and 72.5 pA (B) at slow_hot. The kit's sg13g2_sdfrbpq_1, powered with CLK low and D at the kept state, draws 489 and 462 pA at tt and 2890 and 2611 pA at slow_hot. The sequence, the chain and the leakage set-up are described below. A test of the project (tests/python/test_bench_crosscheck.py) compares the leakage of variant A keeping 1 at tt with a sum of the currents that its two latch PMOS draw from VDD, each simulated alone at the node voltages of the same run, and they agree within 0.1%.
+The standby currents behind the last row are, for a kept 1 and a kept 0, 15.6 and 24.3 pA (A) and 14.7 and 24.3 pA (B) at tt, and 80.9 and 72.5 pA (A) and 76.6 and 72.5 pA (B) at slow_hot. The kit's sg13g2_sdfrbpq_1, powered with CLK low and D at the kept state, draws 489 and 462 pA at tt and 2890 and 2611 pA at slow_hot. The sequence, the chain and the leakage set-up are described below. At that commit a test of the project compared the leakage of variant A keeping 1 at tt with a sum of the currents that its two latch PMOS draw from VDD, each simulated alone at the node voltages of the same run, and they agreed within 0.1%.
 
 Retention sequence
 ~~~~~~~~~~~~~~~~~~
@@ -642,10 +642,94 @@ The standby currents are the following.
 
 The worst state gives 22.86 / 462.4 = 0.049 at tt and 80.36 / 2889.7 = 0.028 at slow_hot. A test of the project (``tests/python/test_bench_crosscheck.py``) checks the figure at one point. It takes the extracted flop keeping 1 at tt, finds its operating point with ngspice, simulates each extracted device that has a terminal on VDD alone at those node voltages, and sums their currents from VDD. The sum is 14.411 pA (12.481 pA from one latch PMOS and 1.930 pA from the other) against 14.409 pA from the bench.
 
+Comparison with the kit flop
+----------------------------
+
+The compare bench (``benches/compare.sp`` and ``benches/compare.inc``) sets variant A beside the kit's sg13g2_sdfrbpq_1 in the paper's bench set-up. Every data and control input of both flops comes through a kit sg13g2_buf_4 of its own on a supply that is not counted, and Q and SQ of our flop and Q of the kit flop carry 10 fF each. The clock runs at 500 MHz, and D toggles every cycle. Our flop takes PL from the extracted ilkeep_pgen_1 at the first pin of the first of four PL branches. Each branch is a kit sg13g2_buf_2, which stands in for ilkeep_buf_2, and drives 10 fF of wire in four pieces and four PL pins. The other pins of branch 0 carry three more ilkeep_rsdpffa_1. Branches 1 to 3 carry a lumped 4.7 fF for each pin, and every run measures a real pin as charge over swing and fails when the two differ by more than 10%. The kit flop takes CLK through a buf_4 at the same edge as the generator, with RESET_B high and SCE low. Our flop runs with SE and CLR low and RETN high. Our flop's VDD and VVDD, the generator, each branch buffer and the kit flop have supplies of their own.
+
+The timing run holds eight steady cycles and then two sweeps of D's arrival, one for each D edge. Each sweep has eight test cycles, each preceded by a cycle in which D changes at mid-cycle, so that every test starts from the same state. The idle run holds each flop in eight states, one in each 6 us slot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Method
+   * - PL to Q, CLK to Q
+     - 50% of PL at our pin (CLK at the kit flop's pin) to 50% of Q, the greatest over steady cycles 2 to 7, for each Q edge
+   * - delay ratio
+     - the worse of rise over the kit's rise and fall over the kit's fall
+   * - CLK to Q of variant A
+     - 50% of CLK at the generator's pin to 50% of our Q
+   * - least D to Q
+     - D edge at the pin to the last Q edge of the cycle, least over the tests in which every output takes the new D, for each D edge. The worse edge is the figure
+   * - energy per cycle
+     - supply current integrated over cycles 2 to 5 (two periods of D's pattern), times the supply, over four
+   * - energy ratio
+     - our flop plus a sixteenth of the generator and of all four branch buffers, over the kit flop, because one generator and its four branches serve a 16-bit bank. This charges each bit more than a sixteenth of the generator and one branch
+   * - PDP ratio
+     - the energy above times the worse PL to Q, over the kit flop's energy times its worse CLK to Q
+   * - idle current
+     - supply current averaged from 4 to 5.98 us after a capture, with CLK and PL low, in each kept state and scan enable, with D and SI opposite to the kept state and equal to it. The two halves of the window must agree within 10%
+   * - errors
+     - Q and SQ, and the kit flop's Q, 50 ps before the next trigger of every cycle and at both ends of every idle window, outside 10% of the expected rail
+
+The results below come from ``signoff sim signoff/ilkeep.toml compare`` at each corner, on the extracted netlists, with the kit cells extracted by the sign-off. One run takes about 49 s of CPU time at tt and 55 s at slow_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+   * - PL to Q of variant A, rise and fall (ps)
+     - 204.2, 269.2
+     - 321.8, 458.7
+   * - CLK to Q of the kit flop, rise and fall (ps)
+     - 202.3, 214.6
+     - 329.6, 347.5
+   * - delay ratio (at most 0.8, stretch 0.6)
+     - 1.25
+     - 1.32
+   * - CLK at the generator to Q of variant A, rise and fall (ps)
+     - 423.5, 488.1
+     - 676.1, 812.4
+   * - least D to Q of variant A, rise and fall (ps)
+     - 278.0, 440.3
+     - 443.5, 731.4
+   * - least D to Q of the kit flop, rise and fall (ps)
+     - 455.6, 472.0
+     - 752.6, 768.2
+   * - energy per cycle: flop, generator, branch buffer, kit flop (fJ)
+     - 51.0, 54.7, 61.9, 64.0
+     - 40.6, 43.4, 49.6, 51.6
+   * - energy ratio (at most 1.0)
+     - 1.09
+     - 1.08
+   * - PDP ratio (stretch 0.75)
+     - 1.37
+     - 1.42
+   * - idle current of variant A, least to greatest over eight states (nA)
+     - 0.198 to 0.254
+     - 1.08 to 1.54
+   * - idle current of the kit flop, least to greatest over eight states (nA)
+     - 0.445 to 0.528
+     - 2.60 to 3.56
+   * - idle ratio, worst states (the project's row, at most 1.0)
+     - 0.48
+     - 0.43
+   * - errors
+     - 0
+     - 0
+
+Both rows of the specification miss. Their first review ran this set-up with a generator that drove one buf_2 and only our flop's pin, and reported 175 and 237 ps PL to Q at tt, a 41 fJ generator and a 26 fJ buf_2. The same reduced set-up, run again outside the sign-off, gave 174.7 and 237.6 ps, 41.3 fJ and 26.1 fJ. The bank's four branches slow the PL edges at the pin and each charges about 29 fF, so this bench gives 14 to 17% more delay and more than twice the branch energy. With a sixteenth of the generator and one branch only, the energy ratio would be 0.91 at tt, while the bank's share of all four branches gives 1.09. Variant A's D to Q is shorter than the kit flop's at both corners, because its capture window closes later.
+
+The idle states with SE and SI high include the state in which a scan PMOS gated by N1 draws current from VVDD to VSS, so the project's row compare_a_idle catches the fault msip1_gate_n1. A test of the project (``tests/python/test_compare_crosscheck.py``) compares the flop's and the kit flop's energy and both PL to Q edges with ngspice's own measures within 2% at tt, with the kit cells taken from the kit's SPICE netlist, since ``build/extracted`` holds no kit cells. On those cells the kit flop is faster and cheaper (203 ps, 56.3 fJ) than on the sign-off's extracted ones, so the ratios depend on extracting the kit cells too.
+
 Open points
 -----------
 
-- PL to Q is 196 ps (A) and 183 ps (B) at tt, against about 205 ps CLK to Q for sg13g2_sdfrbpq_1 at 10 fF in the kit's Liberty. The compare rows ask for 0.8 of the kit flop, so they are likely to miss. The latch resolves only after the pass devices have pulled one side low, and a wider latch PMOS, which the island would hold, made PL to Q no faster (the alternative "latch PMOS W 0.30").
-- The least capture width is measured with sharp PL edges in the sizing study. In a probe, a variant A flop whose buffer carried 45 fF more than its neighbour's missed a capture at tt at the widest pulse. The pulse bench now measures capture behind a loaded buffer branch, but its ideal source still gives edges at the pins that are about 8 ps faster at tt than the generator's.
-- The chain bench's ideal pulse, 135 ps at tt and 280 ps at slow_hot, was set as the widest that the pulse rule allows from the sizing study's least capture widths. Measured at the pins as the pulse bench does, the rule allows up to 330 ps at tt and 501 ps at slow_hot, and the hold margin at those widths is not measured yet.
+- PL to Q of the extracted variant A is 1.25 times the kit flop's CLK to Q at tt and 1.32 at slow_hot (Comparison with the kit flop), against at most 0.8. The latch resolves only after the pass devices have pulled one side low, and the 0.15 um latch PMOS raises the other side slowly through about 3 fF of wiring. The redraw on the second floorplan and its sizing study are to close this.
+- The energy per cycle with the bank's share of the PL tree is 1.09 times the kit flop's at tt. The flop alone draws 0.80 of the kit flop's, and the four branch buffers, each charging about 29 fF of wire and pins, take the rest.
+- The pulse bench finds the least capture width behind a loaded kit buf_2 branch driven by an ideal pulse, whose edges at the flop pins are about 8 ps faster at tt than those of the generator's branch, so the least widths may read a little small and the margin a little high.
+- At tt the leakage of a kept 1 has not settled 100 us into the sleep (Results on the extracted netlist), so leakage_a_cell reads about 2.4% low there.
 - The header's share of the standby current, and the leakage rows per bit, come with ilkeep_hdrsw_4.

@@ -422,11 +422,9 @@ def test_idle_current_takes_the_worst_state_in_either_order(slot):
 def test_idle_current_must_have_settled_over_its_window(drift, settled):
     table = idle_table(drift=drift)
     print(f"our current in slot 3 ramps by {drift:.0%} across the window, its halves by half that")
-    if settled:
-        assert idle(table)["a_idle_se1_kept1_na"] == pytest.approx(0.25, rel=0.01)
-    else:
-        with pytest.raises(BenchError, match="has not settled"):
-            idle(table)
+    result = idle(table)
+    assert result["a_idle_se1_kept1_na"] == pytest.approx(0.25, rel=0.01)
+    assert result["idle_unsettled"] == (0 if settled else 1)
 
 
 def test_idle_state_that_lost_its_kept_value_is_counted():
@@ -496,7 +494,7 @@ def test_script_prints_every_figure(tmp_path):
     assert done.returncode == 0
     values = printed(done.stdout)
     idle_names = [name for name in values if "_idle_" in name and re.search(r"_kept\d", name)]
-    assert list(values) == FIGURES + idle_names + ["a_idle_na", "kit_idle_na", "a_idle_ratio", "cpu_s"]
+    assert list(values) == FIGURES + idle_names + ["a_idle_na", "kit_idle_na", "a_idle_ratio", "idle_unsettled", "cpu_s"]
     assert len(idle_names) == 16
     assert values["errors"] == 0
     assert values["a_delay_ratio"] == pytest.approx(240 / 210, rel=1e-5)

@@ -50,7 +50,7 @@ make          # install what is missing, build the generator, draw, extract and 
 make check    # run the unit tests, the Python tests and the sign-off
 ```
 
-`make layouts` configures a fresh generator build, draws every cell and copies the rebuilt views over the committed ones, and `make cells` then extracts every drawn cell, without characterisation. Extraction compares each layout with its committed schematic and stops on a mismatch. `make views` copies the rebuilt LEF, CDL, Verilog and datasheet views over the committed ones after a change to a spec or the generator. `make libs` characterises every drawn cell but the flops, copies the rebuilt Liberty over the committed files in `lib/`, and then does what `make views` does, so that the Verilog delays and datasheets follow the new Liberty.
+`make layouts` configures a fresh generator build, draws every cell and copies the rebuilt views over the committed ones, and `make cells` then extracts every drawn cell, without characterisation. With `ONLY="CELL ..."`, `make cells` still draws every cell, which takes under a second, but extracts only the named ones, as the build of each fault does for the cells that its patch touches. Extraction compares each layout with its committed schematic and stops on a mismatch. `make views` copies the rebuilt LEF, CDL, Verilog and datasheet views over the committed ones after a change to a spec or the generator. `make libs` characterises every drawn cell but the flops, copies the rebuilt Liberty over the committed files in `lib/`, and then does what `make views` does, so that the Verilog delays and datasheets follow the new Liberty.
 
 ## Generator
 
