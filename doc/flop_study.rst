@@ -468,7 +468,7 @@ The margin hardly changes with the width of the pulse, because T2 keeps SQ from 
 Faults
 ~~~~~~
 
-The sign-off plants each fault in a copy of the project, builds it with ``make cells`` and runs the row that must fail. A patch of the circuit also changes the variant A plan, so that the layout follows the schematic and the row runs on the extracted netlist. The layout fault is built with ``make layouts``, which draws without extracting, because extraction stops on the mismatch that lvs must find. The results below are from the faults check of the sign-off in the CI run on a clean clone of commit be1488a.
+The sign-off plants each fault in a copy of the project, builds it with ``make cells ONLY=CELL``, which draws every cell and extracts those that the patch touches, and runs the row that must fail. A patch of the circuit also changes the variant A plan, so that the layout follows the schematic and the row runs on the extracted netlist. The layout fault is built with ``make layouts``, which draws without extracting, because extraction stops on the mismatch that lvs must find. Three faults come from random draws of single-device mutants: msip1_gate_n1, msqp_half and mln1_source_n4. The results below are from ``signoff run signoff/ilkeep.toml`` on commit 3527f9a.
 
 .. list-table::
    :header-rows: 1
@@ -478,18 +478,29 @@ The sign-off plants each fault in a copy of the project, builds it with ``make c
      - Result
    * - P3 deleted in variant A (delete_p3)
      - retention_a_errors
-     - caught, 7 errors at tt and slow_hot
+     - caught, 54 errors at tt and slow_hot
    * - latch sources on VVDD in the circuit and the plan (latch_on_vvdd_circuit)
      - retention_a_errors
-     - caught at slow_hot, 6 errors. At tt the latch nodes keep their state on charge through the 50 us sleep and no error is seen
+     - caught, 23 errors at tt and 48 at slow_hot. At tt only S and SB are wrong, judged in the sleep, because the latch nodes come back in their state on charge alone after wake
    * - latch supply on VVDD in the layout only (latch_on_vvdd_layout)
      - lvs of ilkeep_rsdpffa_1
      - caught
    * - T2 held on (bypass_t2_a, bypass_t2_b)
      - chain_a_hold, chain_b_hold
-     - caught in variant B on its schematic (-15.6 ps at slow_hot), missed in variant A on its extracted netlist (84 ps at tt, 64 ps at slow_hot)
+     - caught in both variants: -120 ps at tt and -186 ps at slow_hot on variant A's extracted netlist, -178 and -289 ps on variant B's schematic
+   * - MSIP1 gated by N1 in variant A (msip1_gate_n1)
+     - compare_a_idle, the project's row
+     - caught, the idle ratio rises from 0.48 to 131,831 at tt. With SE and SI high and a kept 1, about 70 uA flow from VVDD to VSS
+   * - MSQP at half width in variant A (msqp_half)
+     - chain_a_sq_lag
+     - not counted, because the row misses at slow_hot without the fault. The least lag falls from 0.55 to 0.43 at tt and from 0.49 to 0.38 at slow_hot. It stands in the pending list
+   * - MLN1's source on N4 in variant B (mln1_source_n4)
+     - leakage_b_cell
+     - not counted, because the leakage bench holds variant A alone until variant B is drawn. It stands in the pending list
 
-The circuit fault keeps the latch PMOS bodies in the VDD island and moves only their sources to VVDD, because the island band holds PMOS with a VDD body. The plan cannot draw the layout fault by itself, since the drawer refuses a wire of one supply that touches the other. The patch therefore also lets the drawer's Metal1 spacing check pass VDD against VVDD, and the short that it draws is left for LVS to find.
+The circuit fault of the latch supply keeps the latch PMOS bodies in the VDD island and moves only their sources to VVDD, because the island band holds PMOS with a VDD body. The plan cannot draw the layout fault by itself, since the drawer refuses a wire of one supply that touches the other. The patch therefore also lets the drawer's Metal1 spacing check pass VDD against VVDD, and the short that it draws is left for LVS to find.
+
+MSIP1 and MSIN1 share one gate column in the plan, and a split of that column leaves no room for two gate contacts between the neighbouring actives. The patch msip1_gate_n1 therefore gives each of them a column of its own, contacts N1 and runs it to MSIP1's gate on Metal2, so the faulty cell is 23.04 um wide instead of 22.08 um. No device changes size.
 
 Pulse generator
 ---------------
@@ -522,7 +533,7 @@ ilkeep_pgen_1 makes PL = CLK AND NOT(DLY), where DLY is CLK delayed and inverted
 
 The pulse bench (``benches/pulse.sp``) drives CLK through a kit 4x buffer into the extracted generator, whose PL drives four kit sg13g2_buf_2 that stand in for ilkeep_buf_2. Each buffer drives 10 fF of wire in four pieces and the PL pins of two flops of each variant. The width is taken at half the supply at each pin of the first branch, after the first pulse. The least capture width is found on a copy of the branch driven by an ideal pulse, with each flop written first to the opposite state. Each of the four cases (each variant capturing 1 and 0) is bisected 8 times after both ends are checked to straddle, and its width is taken at the pin in the same way. The margin is the pin width over the greatest of the four least widths.
 
-These least widths are larger than those of the sizing study above, because the study gives the flat top of an ideal pulse behind a 4x buffer, and the bench gives the width at half the supply behind a loaded 2x buffer. The figures below are from ``signoff run signoff/ilkeep.toml`` on the commit that added the generator, with the generator extracted and the flops on their schematics.
+These least widths are larger than those of the sizing study above, because the study gives the flat top of an ideal pulse behind a 4x buffer, and the bench gives the width at half the supply behind a loaded 2x buffer. The figures below are from ``signoff run signoff/ilkeep.toml`` on commit 3527f9a, with the generator and variant A extracted and variant B on its schematic. Variant A's extracted netlist needs about 15% more width than its schematic did (132.0 ps at tt on the commit that added the generator), so the margin fell from 1.82 to 1.59.
 
 .. list-table::
    :header-rows: 1
@@ -531,23 +542,23 @@ These least widths are larger than those of the sizing study above, because the 
      - tt
      - slow_hot
    * - pulse width at the flop pins (ps)
-     - 240.4
-     - 389.2
+     - 239.7
+     - 388.6
    * - least capture width, A capturing 1 (ps)
-     - 132.0
-     - 200.6
+     - 151.1
+     - 244.5
    * - least capture width, A capturing 0 (ps)
-     - 115.7
-     - 180.9
+     - 142.3
+     - 230.1
    * - least capture width, B capturing 1 (ps)
-     - 122.5
-     - 190.9
+     - 126.7
+     - 205.7
    * - least capture width, B capturing 0 (ps)
-     - 106.8
-     - 166.7
+     - 109.5
+     - 173.4
    * - capture margin (1.3 to 2.5)
-     - 1.82
-     - 1.94
+     - 1.59
+     - 1.59
 
 The generator is 9.60 by 2.94 um (28.2 um2). A test of the project (``tests/python/test_pulse_crosscheck.py``) compares the width that the bench's script reads with ngspice's own measure in a plain run of the same branch at tt, within 2%.
 
@@ -579,7 +590,7 @@ The cell is 22.08 um wide, 64.92 um2, and the kit's sg13g2_sdfrbpq_1 is 16.80 by
 Results on the extracted netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from the sign-off in the CI run on a clean clone of commit be1488a, which simulates the netlist that ``signoff extract`` writes for this layout. The leakage bench now simulates variant A alone beside the kit flop, because the sign-off runs a bench on extracted netlists only when every cell that it names has a layout.
+The figures below come from ``signoff run signoff/ilkeep.toml`` on commit 3527f9a, which simulates the netlist that ``signoff extract`` writes for this layout. The leakage and compare benches simulate variant A alone beside the kit flop, because the sign-off runs a bench on extracted netlists only when every cell that it names has a layout. The first drawing's figures with the earlier benches (ideal pulses, a sleep from initial conditions) are in the CI run on commit be1488a.
 
 .. list-table::
    :header-rows: 1
@@ -588,59 +599,87 @@ The figures below come from the sign-off in the CI run on a clean clone of commi
      - Limit
      - tt
      - slow_hot
-   * - retention_a_errors
+   * - retention_a_errors, wrong samples of Q, SQ, S and SB
      - 0
      - 0
      - 0
+   * - retention_a_mismatch, the same in 30 mismatch samples at tt
+     - 0
+     - 0 in every sample
+     - not run
    * - retention_a_disturb, kept node's excursion when RETN rises after the clear at wake (% of VDD)
      - 25
-     - 7.60
-     - 6.61
+     - 8.99
+     - 8.03
    * - retention_a_vvdd_off (mV)
      - 50
-     - 1.1e-05
-     - 2.2e-05
+     - 2.7e-05
+     - 3.0e-05
    * - chain_a_errors
      - 0
      - 0
      - 0
-   * - chain_a_hold (ps)
+   * - chain_a_hold, least of both runs (ps)
      - at least 0
-     - 124.4
-     - 201.6
-   * - chain_a_sq_lag, least and greatest
+     - 123.4
+     - 200.8
+   * - chain_a_sq_lag, generated run, least and greatest
      - 0.5 to 1.5
-     - 0.41 to 1.56
-     - 0.40 to 1.42
-   * - leakage_a_cell, worst kept state
+     - 0.55 to 1.15
+     - 0.49 to 1.19
+   * - leakage_a_cell, worst kept state 100 us into the sleep
      - 0.1
-     - 0.049
+     - 0.048
      - 0.028
+   * - compare_a_delay
+     - 0.8
+     - 1.25
+     - 1.32
+   * - compare_a_energy
+     - 1.0
+     - 1.09
+     - 1.08
+   * - compare_a_idle, the project's row
+     - 1.0
+     - 0.48
+     - 0.43
+   * - pulse_margin, with variant B on its schematic
+     - 1.3 to 2.5
+     - 1.59
+     - 1.59
 
-The SQ lag misses both of its limits. Wiring adds 3.0 fF to S and 1.7 fF to SB, about as much as their devices, and the 0.15 um latch PMOS then raises the node slowly after a write. Q falls up to 400 ps after PL rises at slow_hot, after the pulse has ended, so SQ follows Q after only 0.40 pulse widths, while for the other edge the last flop of the chain, whose SQ drives the output load, lags by up to 1.56 widths. The row stays in the pending list with these values.
+The SQ lag misses its lower limit at slow_hot, at flop 2 where Q falls. Wiring adds 3.0 fF to S and 1.7 fF to SB, about as much as their devices, and the 0.15 um latch PMOS then raises the node slowly after a write, so Q falls near the end of the generated pulse and SQ follows it after only 0.49 pulse widths. The row stays in the pending list with this value.
 
-The standby currents are the following.
+The leakage bench takes each copy of variant A into standby through the sequence. The copy starts powered, with SE and CLR low and RETN high. A first PL pulse writes the opposite state and a second writes the kept state. RETN then falls, and a source on the copy's VVDD ramps it to 0 V over 10 ns while VDD stays on. Ideal sources stand in for the input drivers on VVDD, so a high D falls with VVDD. The kit's sg13g2_sdfrbpq_1 stays powered, loaded with each state by one clock edge. The run holds 100 us of sleep with gear integration and a 10 ns step ceiling, and takes about 14 s of CPU time at either corner. Each current is the average over the 200 ns that end 10 us and 100 us after VVDD reaches 0 V. The bench fails when S of a copy, or Q of the kit flop, lies more than 10% of the supply from the kept rail at either moment. The row leakage_a_cell takes the worst state at 100 us.
 
 .. list-table::
    :header-rows: 1
 
    * - Kept state
-     - A, tt (pA)
-     - kit flop powered, tt (pA)
-     - A, slow_hot (pA)
-     - kit flop powered, slow_hot (pA)
+     - A, 10 us, tt (pA)
+     - A, 100 us, tt (pA)
+     - kit flop, tt (pA)
+     - A, 10 us, slow_hot (pA)
+     - A, 100 us, slow_hot (pA)
+     - kit flop, slow_hot (pA)
    * - 1
-     - 14.41
-     - 489.3
+     - 9.68
+     - 12.72
+     - 477.3
+     - 60.76
      - 80.36
-     - 2889.7
+     - 2912.4
    * - 0
-     - 22.86
-     - 462.4
+     - 29.02
+     - 22.29
+     - 462.2
+     - 63.53
      - 71.84
-     - 2610.6
+     - 2618.1
 
-The worst state gives 22.86 / 462.4 = 0.049 at tt and 80.36 / 2889.7 = 0.028 at slow_hot. A test of the project (``tests/python/test_bench_crosscheck.py``) checks the figure at one point. It takes the extracted flop keeping 1 at tt, finds its operating point with ngspice, simulates each extracted device that has a terminal on VDD alone at those node voltages, and sums their currents from VDD. The sum is 14.411 pA (12.481 pA from one latch PMOS and 1.930 pA from the other) against 14.409 pA from the bench.
+The worst state gives 22.29 / 462.2 = 0.048 at tt and 80.36 / 2912.4 = 0.028 at slow_hot. At 10 us the ratio would be 0.063 at tt. While RETN is high, N3 and N2 charge through P3 and P2 to about VDD less a threshold, and after RETN falls they discharge only through devices that are off. At tt N3 still holds about 0.35 V at 100 us, so the current of a kept 1 lies 12% below its settled 14.41 pA and comes within 1% only after about 370 us, in a 3 ms run of the same sequence outside the sign-off. A kept 0, the worst state, lies 2.5% below its settled 22.86 pA, so the row reads about 2.4% low at tt. At slow_hot every node has settled by 100 us.
+
+A test of the project (``tests/python/test_leakage_crosscheck.py``) checks the figure at one point. It takes the node voltages of the extracted flop keeping 1 at the end of the bench's run at tt, simulates each extracted device that has a terminal on VDD alone at those voltages, and sums their currents from VDD. The sum must agree with the bench within 2%, and did within 0.1% in the run of that test. A second test compares the bench's 12.72 pA with the same sum at the flop's operating point, 14.41 pA. It fails for the reason above and stays in as an expected failure, listed in the pending list.
 
 Comparison with the kit flop
 ----------------------------

@@ -2,9 +2,7 @@
 from __future__ import annotations
 
 import re
-import shutil
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest

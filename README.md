@@ -119,7 +119,20 @@ To run one bench while you design, use `signoff sim signoff/ilkeep.toml retentio
 
 ### Budget
 
-BUDGET_TABLE
+The sign-off's simulations are counted below as runs times the analysis time of one run, as each bench prints it in `cpu_s`, from `signoff run signoff/ilkeep.toml` on commit 3527f9a. Each ngspice run uses one thread, so on 2 cores the benches need about half their CPU time in wall time.
+
+| Bench | Runs | CPU s per run | CPU s |
+|---|---|---|---|
+| retention_a | 32 (two corners and 30 mismatch samples) | 21 | 666 |
+| retention_b | 32 | 18 | 591 |
+| chain_a, chain_b | 2 each | 22 to 23 | 90 |
+| compare | 2 | 53 | 107 |
+| pulse | 2 | 35 | 69 |
+| leakage | 2 | 14 | 27 |
+| faults, each row at both corners | 14 | 30 on average | 414 |
+| total | 86 | | 1964 |
+
+Each fault's build also configures the generator, builds it alone (about 25 CPU s) and extracts the cells that its patch touches. The whole sign-off took SIGNOFF_CPU.
 
 ## Rules and template
 
