@@ -18,7 +18,7 @@ Findings
      - With every PMOS body on VDD, each PMOS diffusion on VVDD leaks into the always-on well in sleep, about 200 pA per um of width at slow_hot. One flop then draws about 1.83 nA from VDD, 0.57 of the kit flop while powered.
      - high
      - The row's NWell strip is tied to VVDD. Only the latch PMOS and the header PMOS sit in VDD islands, each with its own ntap and 1.8 um (NW.b1) of PWell to the strip. The estimate falls to 0.19 nA at slow_hot.
-     - leakage_a_cell, met on variant A's extracted netlist (retention flop sizing study, layout of variant A): 80.4 pA from VDD at slow_hot, 0.028 of the kit flop, and 22.9 pA (0.049) at tt. leakage_b_cell was met on the schematic (0.028 and 0.053) and waits for variant B's layout
+     - leakage_a_cell, met on variant A's extracted netlist 100 us into a sleep entered through the sequence in ``signoff run signoff/ilkeep.toml`` on commit 3527f9a: 80.4 pA from VDD at slow_hot, 0.028 of the kit flop, and 22.3 pA (0.048) at tt. leakage_b_cell was met on the schematic (0.028 and 0.053) with the earlier bench and waits for variant B's layout
    * - DR2
      - R2 keeps the clear path shut while PL is 1, so CLR = 1, PL = 1 and D = 1 write Q = 1, whereas a Liberty clear of CLR & RETN predicts Q = 0. The logic walk fails at both corners.
      - high
@@ -33,12 +33,12 @@ Findings
      - The pulse generator settles to PL = 0 for every input, so no Liberty function passes the logic walk and its arcs have no static function.
      - high
      - The cell runs with ``bench = "pulse"`` and a written reason. The binding pulse rows at both corners stand in for logic and arcs, and Liberty marks PL as a pulse clock for STA.
-     - pulse_margin, met at 1.82 at tt and 1.94 at slow_hot with the extracted generator and the flops' schematics, and pending until the flops are drawn
+     - pulse_margin, met at 1.59 at tt and at slow_hot with the extracted generator, variant A extracted and variant B on its schematic in ``signoff run signoff/ilkeep.toml`` on commit 3527f9a, and pending until variant B is drawn
    * - DR5
      - With only the header off, VVDD stays at 0.8 to 1.0 V under one flop, and even 200 ns at 0 V leaves a latch on VVDD enough charge to recover. The retention bench would pass a latch wired to VVDD.
      - high
      - After the header turns off, a bench switch pulls VVDD to VSS for a sleep of 50 us, and the bench reports the highest VVDD during that sleep.
-     - retention_a_vvdd_off, met on variant A's extracted netlist (VVDD at most 22 nV in sleep), and retention_b_vvdd_off, met on the schematic. The fault latch_on_vvdd_circuit is caught by retention_a_errors on the extracted netlist, but only at slow_hot (6 errors): at tt the latch nodes keep enough charge through the 50 us sleep to come back in their state
+     - retention_a_vvdd_off, met on variant A's extracted netlist (VVDD at most 30 nV in sleep), and retention_b_vvdd_off, met on the schematic. The fault latch_on_vvdd_circuit is caught by retention_a_errors on the extracted netlist at both corners (23 errors at tt, 48 at slow_hot) in ``signoff run signoff/ilkeep.toml`` on commit 3527f9a, because the bench judges S and SB every 5 us of the sleep. At tt the latch nodes still come back in their state after wake
    * - DR6
      - A fault patch in the circuit description changes schematic and layout alike, so LVS stays clean. A patch of the wiring alone breaks LVS and leaves the bench without a matched netlist, which crashes the run instead of catching the fault.
      - high
@@ -48,7 +48,7 @@ Findings
      - With T2 bypassed the chain still shifts correctly, because a race through a second flop needs more than twice the capture width. None appeared at slow_hot with up to 200 ps of skew.
      - high
      - The chain bench measures, at each flop's own pin, the time from PL falling to its SI changing. Without T2 this margin turns negative by about one pulse width.
-     - chain_a_hold and chain_b_hold, met on the schematic (109 ps at tt, 173 ps at slow_hot). The margin does not turn negative by a pulse width here, because the latch resolves after PL falls. With T2 held on, variant B falls to -16 ps at slow_hot and the fault bypass_t2_b is caught, while variant A keeps 9 ps and bypass_t2_a is listed as a miss in the pending list
+     - chain_a_hold, met at 123 ps at tt and 201 ps at slow_hot on variant A's extracted netlist, and chain_b_hold, met on the schematic (109 and 173 ps), the least over a run with PL from the generator and a run at 2.5 times the least capture width in ``signoff run signoff/ilkeep.toml`` on commit 3527f9a. With T2 held on, the margin falls to -120 and -186 ps in variant A and to -178 and -289 ps in variant B, so the faults bypass_t2_a and bypass_t2_b are both caught
    * - DR8
      - Characterisation with 4 x 4 constraint grids and 10 to 12 bisection steps takes about 130 CPU-minutes, or about 107 minutes of CI on 2 cores. Fault builds through ``make`` would characterise again, and a copied CMake build folder rebuilds the original source.
      - high
@@ -73,7 +73,7 @@ Findings
      - The chain accepts even a 3 ns pulse at tt, so bounding the pulse by what the chain accepts limits nothing, and every Q path inherits the pulse width as hold time.
      - low
      - The pulse width lies between 1.3 and 2.5 times the least width that both flops capture.
-     - pulse_margin, met at 1.82 at tt and 1.94 at slow_hot with the extracted generator and the flops' schematics, and pending until the flops are drawn
+     - pulse_margin, met at 1.59 at tt and at slow_hot with the extracted generator, variant A extracted and variant B on its schematic in ``signoff run signoff/ilkeep.toml`` on commit 3527f9a, and pending until variant B is drawn
    * - DR13
      - The platform's power grid draws 0.44 um Metal1 rails at a 7.56 um pitch, which break M1.b and M1.e beside the first signal track of this template.
      - medium
@@ -195,7 +195,7 @@ After variant A was drawn, a further review measured it against the kit flop on 
      - A fault patch of the circuit alone fails its own build, because the generator refuses a spec that sizes a device the circuit lacks and a plan whose nets differ from the circuit's. Such a fault is a crash and no catch.
      - medium
      - A circuit fault patch changes the circuit, the spec and the plan together, so that schematic and layout follow each other and LVS stays clean.
-     - the [[fault]] entries, each built in a copy of the project by the sign-off's faults check, DR24_FAULTS
+     - the [[fault]] entries, each built in a copy of the project by the sign-off's faults check. delete_p3, latch_on_vvdd_circuit, bypass_t2, msqp_half and msip1_gate_n1 each change the circuit, the spec or the plan in one patch, and every one built and drew a matching layout in ``signoff run signoff/ilkeep.toml`` on commit 3527f9a. mln1_source_n4 changes variant B's circuit alone, because variant B has no plan yet
    * - DR25
      - A bank of 16 flops needs about 15.6 um of header width for 10% droop, and that width leaks about 0.37 nA a bit at slow_hot against the 0.43 nA that the bit row allows, so the droop and bit leakage rows can hardly both hold.
      - high
@@ -205,7 +205,7 @@ After variant A was drawn, a further review measured it against the kit flop on 
      - Thirty mismatch samples of both flops' retention bench with a 50 us sleep each, resistive netlists and five fault copies that redraw every cell could exceed the sign-off's 30 minutes on 2 cores, and ngspice's default step ceiling would make one sleep cost hours.
      - high
      - The sleep is simulated with a 10 ns step ceiling and breakpoints at the source edges, each bench prints its CPU time, the README keeps the sign-off's budget as runs times seconds, and each fault's build draws and extracts only the cells that its patch touches.
-     - DR26_RUN
+     - the CPU time that every bench prints, and the budget table of the README. In a run of ``.ci/run`` on a clean clone of commit 3625707 limited to 2 cores, the sign-off took 1,335 s (22 minutes) and the whole run 1,641 s
    * - DR27
      - The benches judged every output in every mode, while Q and SQ float in sleep, so a correct flop failed in sleep. The model, if it kept the state on its outputs there, would show a Q that the silicon does not drive.
      - medium
@@ -225,4 +225,4 @@ After variant A was drawn, a further review measured it against the kit flop on 
      - The retention bench's ideal 120 ps pulse was 1.06 times the least capture width of the extracted flop, and one of 30 mismatch samples at tt failed to capture, while the drawn generator gives about 240 ps at the pins.
      - high
      - The retention bench takes PL from the drawn generator through a bank's buffer branch, and its rows run in 30 mismatch samples at tt.
-     - DR30_RUN
+     - retention_a_mismatch, met with no wrong sample in any of 30 mismatch samples at tt on variant A's extracted netlist, with PL from the extracted generator (whose pulse the pulse bench measures at 239.7 ps at the pins, 1.59 times the least capture width), in ``signoff run signoff/ilkeep.toml`` on commit 3527f9a. retention_b_mismatch is met on variant B's schematic and waits for its layout

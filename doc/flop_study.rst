@@ -463,7 +463,7 @@ The chain bench shifts a toggling pattern through four flops joined from SQ to S
 
 A bit is wrong when Q or SQ lies more than 10% of the supply from the shifted pattern, or when SQ does not follow a change of Q, and wrong bits are counted over both runs. The hold margin is the time from PL falling at a flop's own pin to its SI changing, and the bench takes the least over every later flop, every shift and both runs. The SQ lag is the delay from Q to SQ over the pulse width at the same flop. It is judged on the generated run, because that is the pulse that you get in a block. Q changes about 200 ps after PL rises at tt, near the end of the pulse, because the latch resolves only after the pass devices have pulled one side low. The SQ inverter is therefore 0.25 um long, which delays SQ enough to keep the lag near one pulse width and adds hold margin. Its NMOS is the weaker side, so that SQ falls later after Q, which falls later than it rises, and the lag is alike for both edges.
 
-The margin hardly changes with the width of the pulse, because T2 keeps SQ from following until PL falls at the flop that drives it, so the PL skew and the delay from T2 to SQ set it. With T2 held on (faults bypass_t2_a and bypass_t2_b), SQ follows S during the pulse. On variant B's schematic the margin then falls to -178 ps at tt and -289 ps at slow_hot at the widest pulse, and to -43 and -69 ps at the generated pulse, in a run of the patched schematic outside the sign-off. No bit goes wrong, because the later flop does not take the early SI in what remains of its pulse, so the hold row is the one that catches the fault.
+The margin hardly changes with the width of the pulse, because T2 keeps SQ from following until PL falls at the flop that drives it, so the PL skew and the delay from T2 to SQ set it. With T2 held on (faults bypass_t2_a and bypass_t2_b), SQ follows S during the pulse. The least margin then falls to -120 ps at tt and -186 ps at slow_hot on variant A's extracted netlist, and to -178 and -289 ps on variant B's schematic, in the faults check of ``signoff run signoff/ilkeep.toml`` on commit 3527f9a. A run of variant B's patched schematic outside the sign-off gave -43 and -69 ps at the generated pulse alone, so the widest pulse is the harder case. No bit goes wrong, because the later flop does not take the early SI in what remains of its pulse, so the hold row is the one that catches the fault.
 
 Faults
 ~~~~~~
