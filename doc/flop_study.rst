@@ -87,7 +87,7 @@ The study scripts read the committed CDL, so run ``make draw`` and ``make views`
    * - ``python3 study/flop_sizing.py``
      - least capture width, least clear width, PL to Q and standby current of both flops, for the specs' sizes and for each alternative
    * - ``signoff sim signoff/ilkeep.toml BENCH --schematic``
-     - the figures of one bench at both corners (retention_a, retention_b, chain_a, chain_b, leakage)
+     - the figures of one bench at both corners (retention_a, retention_b, chain_a, chain_b, leakage, compare, pulse)
 
 Channel length
 --------------

@@ -3,7 +3,6 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -13,7 +12,7 @@ import pytest
 REPO = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPO / "benches"))
 
-from bench_tables import CASES, VDD, steps, table_of  # noqa: E402
+from bench_tables import CASES, VDD, run_script, spoil_output, steps, table_of, write_table  # noqa: E402
 import chain  # noqa: E402
 from waveforms import BenchError, Table  # noqa: E402
 
@@ -190,27 +189,12 @@ def test_chain_ending_inside_a_pulse_is_refused():
 
 # The script on files
 
-def write_table(path: Path, table: Table) -> None:
-    names = list(table.columns)
-    lines = [" " + "  ".join(names)]
-    lines += [" " + "  ".join(f"{table.columns[name][row]:.10e}" for name in names) for row in range(len(table.time))]
-    path.write_text("\n".join(lines) + "\n")
-
-
 def write_run(folder: Path, generated: Table | None = None, widest: Table | None = None,
               log: str = "Total analysis time (seconds) = 10.5\nTotal analysis time (seconds) = 11.25\n") -> Path:
     write_table(folder / "chain_generated.dat", generated or chain_table())
     write_table(folder / "chain_widest.dat", widest or chain_table(width=400e-12, hold_offset=30e-12))
     (folder / "run.log").write_text(log)
     return folder
-
-
-def run_script(folder: Path) -> subprocess.CompletedProcess:
-    print(f"running {SCRIPT} in {folder}")
-    done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, cwd=REPO,
-                          env={"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD), "PATH": "/usr/bin:/bin"})
-    print(f"exit {done.returncode}\n{done.stdout}{done.stderr}")
-    return done
 
 
 def printed(text: str) -> dict[str, list[float]]:
@@ -221,7 +205,7 @@ def printed(text: str) -> dict[str, list[float]]:
 
 
 def test_script_prints_every_figure_of_both_runs(tmp_path):
-    done = run_script(write_run(tmp_path))
+    done = run_script(SCRIPT, write_run(tmp_path))
     assert done.returncode == 0
     values = printed(done.stdout)
     assert list(values) == ["errors", "hold_margin_ps", "hold_generated_ps", "hold_widest_ps", "sq_lag_ratio",
@@ -236,7 +220,7 @@ def test_script_prints_what_it_measured_and_fails_on_what_it_could_not(tmp_path)
     widest = chain_table(width=400e-12)
     for flop in range(3):
         widest.columns[f"v(sq{flop})"] = [0.0] * len(widest.time)
-    done = run_script(write_run(tmp_path, widest=widest))
+    done = run_script(SCRIPT, write_run(tmp_path, widest=widest))
     assert done.returncode == 1
     values = printed(done.stdout)
     assert values["errors"][0] > 0 and "hold_generated_ps" in values and "hold_margin_ps" not in values
@@ -247,12 +231,8 @@ def test_script_prints_what_it_measured_and_fails_on_what_it_could_not(tmp_path)
 @pytest.mark.parametrize("case", [None, "empty", "short_row", "not_a_number", "chain_cut_off", "chain_nan"])
 def test_garbled_or_missing_table_of_either_run_fails(tmp_path, name, case):
     write_run(tmp_path)
-    if case is None:
-        (tmp_path / name).unlink()
-    else:
-        print(f"copying tests/cases/benches/{case}.dat to {name}")
-        shutil.copy(CASES / f"{case}.dat", tmp_path / name)
-    done = run_script(tmp_path)
+    spoil_output(tmp_path, name, case)
+    done = run_script(SCRIPT, tmp_path)
     assert done.returncode == 1
     assert printed(done.stdout) == {}
     assert name in done.stderr
@@ -269,7 +249,7 @@ def test_garbled_simulator_output_names_the_line(tmp_path, case, message):
 def test_table_without_a_column_fails(tmp_path):
     generated = chain_table()
     del generated.columns["v(sq2)"]
-    done = run_script(write_run(tmp_path, generated=generated))
+    done = run_script(SCRIPT, write_run(tmp_path, generated=generated))
     assert done.returncode == 1
     assert "no column v(sq2)" in done.stderr
 
@@ -277,7 +257,7 @@ def test_table_without_a_column_fails(tmp_path):
 @pytest.mark.parametrize("log", ["", "Total analysis time (seconds) = 11.25\n",
                                  "Total analysis time (seconds) = 10.5\nTotal analysis time (seconds) = 1x\n"])
 def test_run_time_without_a_report_of_each_run_fails(tmp_path, log):
-    done = run_script(write_run(tmp_path, log=log))
+    done = run_script(SCRIPT, write_run(tmp_path, log=log))
     assert done.returncode == 1
     assert printed(done.stdout) == {}
     assert "run.log" in done.stderr

@@ -3,7 +3,6 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -13,7 +12,7 @@ import pytest
 REPO = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPO / "benches"))
 
-from bench_tables import CASES, EDGE, MV, VDD, steps, table_of  # noqa: E402
+from bench_tables import CASES, EDGE, MV, VDD, run_script, spoil_output, steps, table_of, write_table  # noqa: E402
 import compare  # noqa: E402
 import waveforms  # noqa: E402
 from waveforms import BenchError, Table  # noqa: E402
@@ -60,6 +59,18 @@ def pulse(moment: float, charge: float, width: float = 20 * PS) -> list[tuple[fl
     return [(moment - width / 2, 0.0), (moment, -2 * charge / width), (moment + width / 2, 0.0)]
 
 
+def clock_signals(clocks: list[float]) -> dict[str, list[tuple[float, float]]]:
+    """CLK at each clock, PL at our pin and CLK at the kit flop's pin, each after its trigger delay."""
+    return {
+        "v(clk)": steps(0.0, [crossing(clock + shift, level) for clock in clocks
+                              for shift, level in ((0.0, VDD), (PERIOD / 2, 0.0))]),
+        "v(pl0)": steps(0.0, [crossing(clock + TRIGGER["a"] + shift, level) for clock in clocks
+                              for shift, level in ((0.0, VDD), (240 * PS, 0.0))]),
+        "v(kit_clk)": steps(0.0, [crossing(clock + TRIGGER["kit"] + shift, level) for clock in clocks
+                                  for shift, level in ((0.0, VDD), (PERIOD / 2, 0.0))]),
+    }
+
+
 def timing_table(delays: dict | None = None, d_to_q: dict | None = None, boundary: dict | None = None,
                  energy: dict | None = None, extra: dict | None = None, pin: float = PIN,
                  q_level: dict | None = None, cycles: int = CYCLES) -> Table:
@@ -75,12 +86,7 @@ def timing_table(delays: dict | None = None, d_to_q: dict | None = None, boundar
     q_level = q_level or {}
     clocks = [FIRST + index * PERIOD for index in range(cycles + 1)]
     end = clocks[-1] + PERIOD / 2
-    signals = {"v(clk)": steps(0.0, [crossing(clock + shift, level) for clock in clocks
-                                     for shift, level in ((0.0, VDD), (PERIOD / 2, 0.0))])}
-    signals["v(pl0)"] = steps(0.0, [crossing(clock + TRIGGER["a"] + shift, level) for clock in clocks
-                                    for shift, level in ((0.0, VDD), (240 * PS, 0.0))])
-    signals["v(kit_clk)"] = steps(0.0, [crossing(clock + TRIGGER["kit"] + shift, level) for clock in clocks
-                                        for shift, level in ((0.0, VDD), (PERIOD / 2, 0.0))])
+    signals = clock_signals(clocks)
     for name, data, outputs in (("a", "v(d)", ("v(q)", "v(sq)")), ("kit", "v(kit_d)", ("v(kit_q)",))):
         data_changes, q_changes, sq_changes = [], [], []
         state, tests = 0, {1: 0, 0: 0}
@@ -131,12 +137,7 @@ def idle_table(ours: list[float] | None = None, kit: list[float] | None = None, 
     ours, kit, slots = ours or IDLE_A, kit or IDLE_KIT, slots or SLOTS
     clocks = [FIRST + index * compare.SLOT for index in range(compare.SLOTS)]
     end = clocks[-1] + compare.SLOT
-    signals = {"v(clk)": steps(0.0, [crossing(clock + shift, level) for clock in clocks
-                                     for shift, level in ((0.0, VDD), (PERIOD / 2, 0.0))])}
-    signals["v(pl0)"] = steps(0.0, [crossing(clock + TRIGGER["a"] + shift, level) for clock in clocks
-                                    for shift, level in ((0.0, VDD), (240 * PS, 0.0))])
-    signals["v(kit_clk)"] = steps(0.0, [crossing(clock + TRIGGER["kit"] + shift, level) for clock in clocks
-                                        for shift, level in ((0.0, VDD), (PERIOD / 2, 0.0))])
+    signals = clock_signals(clocks)
     data, scan, kept_changes = [], [], []
     for clock, (kept, enable, same) in zip(clocks, slots):
         data += [crossing(clock - 1 * NS, VDD * kept), crossing(clock + 3 * NS, VDD * (kept if same else 1 - kept))]
@@ -452,27 +453,12 @@ def test_idle_run_that_ends_early_fails():
 
 # The script on files
 
-def write_table(path: Path, table: Table) -> None:
-    names = list(table.columns)
-    lines = [" " + "  ".join(names)]
-    lines += [" " + "  ".join(f"{table.columns[name][row]:.12e}" for name in names) for row in range(len(table.time))]
-    path.write_text("\n".join(lines) + "\n")
-
-
 def write_run(folder: Path, timing_run: Table | None = None, idle_run: Table | None = None,
               log: str = "Total analysis time (seconds) = 40.5\nTotal analysis time (seconds) = 8.25\n") -> Path:
     write_table(folder / "compare.dat", timing_run or timing_table())
     write_table(folder / "idle.dat", idle_run or idle_table())
     (folder / "run.log").write_text(log)
     return folder
-
-
-def run_script(folder: Path) -> subprocess.CompletedProcess:
-    print(f"running {SCRIPT} in {folder}")
-    done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, cwd=REPO, timeout=300,
-                          env={"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD), "PATH": "/usr/bin:/bin"})
-    print(f"exit {done.returncode}\n{done.stdout}{done.stderr}")
-    return done
 
 
 def printed(text: str) -> dict[str, float]:
@@ -490,7 +476,7 @@ FIGURES = ["errors", "a_pl_q_rise_ps", "a_pl_q_fall_ps", "kit_clk_q_rise_ps", "k
 
 
 def test_script_prints_every_figure(tmp_path):
-    done = run_script(write_run(tmp_path))
+    done = run_script(SCRIPT, write_run(tmp_path))
     assert done.returncode == 0
     values = printed(done.stdout)
     idle_names = [name for name in values if "_idle_" in name and re.search(r"_kept\d", name)]
@@ -508,12 +494,8 @@ def test_script_prints_every_figure(tmp_path):
 @pytest.mark.parametrize("case", [None, "empty", "compare_cut_off", "compare_not_a_number", "compare_nan"])
 def test_garbled_or_missing_simulator_output_fails(tmp_path, name, case):
     write_run(tmp_path)
-    if case is None:
-        (tmp_path / name).unlink()
-    else:
-        print(f"copying tests/cases/benches/{case}.dat to {name}")
-        shutil.copy(CASES / f"{case}.dat", tmp_path / name)
-    done = run_script(tmp_path)
+    spoil_output(tmp_path, name, case)
+    done = run_script(SCRIPT, tmp_path)
     assert done.returncode == 1
     assert printed(done.stdout) == {}
     assert str(tmp_path / name) in done.stderr
@@ -526,7 +508,7 @@ def test_garbled_simulator_output_names_the_line(tmp_path, case, message):
     shutil.copy(CASES / f"{case}.dat", tmp_path / "compare.dat")
     write_table(tmp_path / "idle.dat", idle_table())
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 1\nTotal analysis time (seconds) = 1\n")
-    done = run_script(tmp_path)
+    done = run_script(SCRIPT, tmp_path)
     assert done.returncode == 1
     assert f"{tmp_path / 'compare.dat'}{message}" in done.stderr
 
@@ -536,14 +518,14 @@ def test_garbled_simulator_output_names_the_line(tmp_path, case, message):
 def test_table_without_a_column_fails(tmp_path, name, column):
     table = timing_table() if name == "compare.dat" else idle_table()
     del table.columns[column]
-    done = run_script(write_run(tmp_path, **{"timing_run" if name == "compare.dat" else "idle_run": table}))
+    done = run_script(SCRIPT, write_run(tmp_path, **{"timing_run" if name == "compare.dat" else "idle_run": table}))
     assert done.returncode == 1
     assert printed(done.stdout) == {}
     assert f"no column {column}" in done.stderr
 
 
 def test_timing_run_that_ends_early_fails(tmp_path):
-    done = run_script(write_run(tmp_path, timing_run=timing_table(cycles=CYCLES - 4)))
+    done = run_script(SCRIPT, write_run(tmp_path, timing_run=timing_table(cycles=CYCLES - 4)))
     assert done.returncode == 1
     assert printed(done.stdout) == {}
     assert "so the run ends early" in done.stderr
@@ -551,7 +533,7 @@ def test_timing_run_that_ends_early_fails(tmp_path):
 
 @pytest.mark.parametrize("log", ["", "Total analysis time (seconds) = 40.5\n"])
 def test_run_time_without_a_report_of_each_run_fails(tmp_path, log):
-    done = run_script(write_run(tmp_path, log=log))
+    done = run_script(SCRIPT, write_run(tmp_path, log=log))
     assert done.returncode == 1
     assert printed(done.stdout) == {}
     assert "run.log" in done.stderr

@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -13,7 +12,8 @@ sys.path.insert(0, str(REPO / "benches"))
 sys.path.insert(0, str(REPO / "study"))
 
 import compare  # noqa: E402
-from runner import CORNERS, KIT_CELLS, PDK, bench_body, simulate  # noqa: E402
+from bench_tables import printed, require_kit  # noqa: E402
+from runner import CORNERS, KIT_CELLS, bench_body, simulate  # noqa: E402
 from waveforms import read_table  # noqa: E402
 
 VDD = CORNERS["tt"][1]
@@ -41,21 +41,9 @@ def typical_ps(name: str) -> float:
     return float(match[1])
 
 
-def printed(text: str, name: str) -> float:
-    match = re.search(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)
-    if not match:
-        pytest.fail(f"ngspice printed no {name}")
-    return float(match[1])
-
-
 def netlists() -> str:
     """The extracted netlists of our cells. The kit's cells come from the kit's SPICE, which runner includes."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    models = PDK / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
-    for path in (models, KIT_CELLS):
-        if not path.is_file():
-            pytest.fail(f"{path}: the kit is missing; set PDK_ROOT")
+    require_kit()
     text = ""
     for cell in CELLS:
         path = EXTRACTED / f"{cell}.spice"

@@ -1,10 +1,8 @@
 # Leakage bench measurement tests
 from __future__ import annotations
 
-import os
 import re
 import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -14,7 +12,7 @@ import pytest
 REPO = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPO / "benches"))
 
-from bench_tables import CASES, EDGE, MV, VDD, steps, table_of  # noqa: E402
+from bench_tables import CASES, EDGE, MV, VDD, run_script, steps, table_of, write_table  # noqa: E402
 import leakage  # noqa: E402
 from waveforms import BenchError, Table, report  # noqa: E402
 
@@ -49,26 +47,6 @@ def leakage_table(currents_pa: dict[str, float | list], levels: dict[str, float 
 
 def flop_currents(one_pa: float | list, zero_pa: float | list) -> dict[str, float | list]:
     return {"a_one": one_pa, "a_zero": zero_pa} | KIT_PA
-
-
-def write_table(path: Path, table: Table) -> Path:
-    """The table as ngspice's wrdata writes it with wr_vecnames and wr_singlescale."""
-    names = list(table.columns)
-    lines = [" " + " ".join(names)]
-    lines += [" " + " ".join(f"{table.columns[name][index]:.12e}" for name in names) for index in range(len(table.time))]
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def run_script(folder: Path) -> subprocess.CompletedProcess:
-    print(f"running {SCRIPT.name} on {folder}")
-    environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD)}
-    result = subprocess.run([sys.executable, str(SCRIPT)], cwd=REPO, env=environment,
-                            capture_output=True, text=True, timeout=120, check=False)
-    print(f"exit {result.returncode}")
-    for line in (result.stdout + result.stderr).splitlines():
-        print(f"  {line}")
-    return result
 
 
 def figures_of(text: str) -> dict[str, float]:
@@ -275,7 +253,7 @@ def test_garbled_leakage_table_fails_the_bench(monkeypatch, tmp_path, capsys, ca
 def test_script_prints_every_figure_and_the_cpu_time(tmp_path):
     write_table(tmp_path / "leakage.dat", leakage_table(flop_currents(20.0, 25.0)))
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 14.2\n")
-    result = run_script(tmp_path)
+    result = run_script(SCRIPT, tmp_path)
     assert result.returncode == 0
     assert figures_of(result.stdout) == {"a_one_10us_pa": pytest.approx(20.0), "a_one_100us_pa": pytest.approx(20.0),
                                          "a_zero_10us_pa": pytest.approx(25.0), "a_zero_100us_pa": pytest.approx(25.0),
@@ -288,7 +266,7 @@ def test_missing_file_fails(tmp_path, name):
     write_table(tmp_path / "leakage.dat", leakage_table(flop_currents(20.0, 25.0)))
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 14.2\n")
     (tmp_path / name).unlink()
-    result = run_script(tmp_path)
+    result = run_script(SCRIPT, tmp_path)
     assert result.returncode != 0
     assert f"{tmp_path / name}: no such file" in result.stderr
     assert not figures_of(result.stdout)

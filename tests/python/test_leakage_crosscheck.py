@@ -13,6 +13,7 @@ sys.path.insert(0, str(REPO / "benches"))
 sys.path.insert(0, str(REPO / "study"))
 
 import leakage  # noqa: E402
+from bench_tables import printed  # noqa: E402
 from runner import CORNERS, PDK, bench_body, schematic, simulate  # noqa: E402
 from waveforms import read_table  # noqa: E402
 
@@ -28,13 +29,6 @@ AWAKE_PORTS = ("Q", "SQ", "VDD")
 
 def flop_netlists() -> str:
     return schematic("ilkeep_rsdpffa_1") + schematic("ilkeep_rsdpffb_1")
-
-
-def printed(text: str, name: str) -> float:
-    match = re.search(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)
-    if not match:
-        pytest.fail(f"ngspice printed no {name}")
-    return float(match[1])
 
 
 def nets_of(devices: list) -> list[str]:

@@ -1,10 +1,8 @@
 # Pulse bench measurement tests
 from __future__ import annotations
 
-import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +11,7 @@ import pytest
 REPO = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPO / "benches"))
 
+from bench_tables import run_script  # noqa: E402
 import pulse  # noqa: E402
 from waveforms import BenchError, read_table  # noqa: E402
 
@@ -105,17 +104,6 @@ def write_run(folder: Path, generator_width: float, least: dict[str, float], gap
     return folder
 
 
-def run_script(folder: Path) -> subprocess.CompletedProcess:
-    print(f"running {SCRIPT.name} on {folder}")
-    environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD)}
-    result = subprocess.run([sys.executable, str(SCRIPT)], cwd=REPO, env=environment,
-                            capture_output=True, text=True, timeout=120, check=False)
-    print(f"exit {result.returncode}")
-    for line in (result.stdout + result.stderr).splitlines():
-        print(f"  {line}")
-    return result
-
-
 def figures_of(text: str) -> dict[str, list[float]]:
     found = {}
     for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text):
@@ -192,7 +180,7 @@ def test_margin_is_given_for_the_narrowest_and_the_widest_pin(tmp_path):
 
 
 def test_script_prints_every_figure(tmp_path):
-    result = run_script(write_run(tmp_path, 240 * PS, EVEN))
+    result = run_script(SCRIPT, write_run(tmp_path, 240 * PS, EVEN))
     assert result.returncode == 0
     printed = figures_of(result.stdout)
     assert printed["capture_margin"] == pytest.approx([2.0, 2.0], rel=1e-5)
@@ -209,7 +197,7 @@ def test_script_prints_every_figure(tmp_path):
 @pytest.mark.parametrize("name", ["pulse.dat", "capture_a0_pass.dat", "capture_b1_fail.dat", "run.log"])
 def test_missing_file_fails(tmp_path, name):
     (write_run(tmp_path, 200 * PS, EVEN) / name).unlink()
-    result = run_script(tmp_path)
+    result = run_script(SCRIPT, tmp_path)
     assert result.returncode != 0
     assert f"{tmp_path / name}: no such file" in result.stderr
     assert not figures_of(result.stdout)
@@ -222,7 +210,7 @@ def test_garbled_simulator_output_fails(tmp_path, case, name, message):
     write_run(tmp_path, 200 * PS, EVEN)
     print(f"replacing {name} with tests/cases/benches/{case}")
     shutil.copy(CASES / case, tmp_path / name)
-    result = run_script(tmp_path)
+    result = run_script(SCRIPT, tmp_path)
     assert result.returncode != 0
     assert f"{tmp_path / name}{message}" in result.stderr
     assert not figures_of(result.stdout)
@@ -262,7 +250,7 @@ def test_flop_that_did_not_keep_the_opposite_state_is_refused(tmp_path):
                                               ("pass", "no run of the b1 search captured")])
 def test_search_without_one_outcome_fails(tmp_path, outcome, message):
     (write_run(tmp_path, 200 * PS, EVEN) / f"capture_b1_{outcome}.dat").unlink()
-    result = run_script(tmp_path)
+    result = run_script(SCRIPT, tmp_path)
     assert result.returncode != 0
     assert message in result.stderr
     assert "do not straddle" in result.stderr
@@ -271,7 +259,7 @@ def test_search_without_one_outcome_fails(tmp_path, outcome, message):
 def test_low_end_that_captures_fails(tmp_path):
     write_run(tmp_path, 200 * PS, EVEN)
     write_capture(tmp_path, "a1", "fail", 20 * PS, captured=True)
-    result = run_script(tmp_path)
+    result = run_script(SCRIPT, tmp_path)
     assert result.returncode != 0
     assert f"{tmp_path / 'capture_a1_fail.dat'}: Q of a1 ends at 1" in result.stderr
     assert "does not straddle" in result.stderr
@@ -280,7 +268,7 @@ def test_low_end_that_captures_fails(tmp_path):
 def test_high_end_that_does_not_capture_fails(tmp_path):
     write_run(tmp_path, 200 * PS, EVEN)
     write_capture(tmp_path, "a0", "pass", 320 * PS, captured=False)
-    result = run_script(tmp_path)
+    result = run_script(SCRIPT, tmp_path)
     assert result.returncode != 0
     assert f"{tmp_path / 'capture_a0_pass.dat'}: Q of a0 does not end at 0" in result.stderr
 
@@ -288,6 +276,6 @@ def test_high_end_that_does_not_capture_fails(tmp_path):
 def test_failed_pulse_wider_than_the_captured_one_fails(tmp_path):
     write_run(tmp_path, 200 * PS, EVEN)
     write_capture(tmp_path, "b0", "fail", 150 * PS)
-    result = run_script(tmp_path)
+    result = run_script(SCRIPT, tmp_path)
     assert result.returncode != 0
     assert "not narrower than" in result.stderr

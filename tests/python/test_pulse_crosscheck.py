@@ -1,8 +1,6 @@
 # Pulse bench width against ngspice's own measure
 from __future__ import annotations
 
-import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -13,7 +11,8 @@ sys.path.insert(0, str(REPO / "benches"))
 sys.path.insert(0, str(REPO / "study"))
 
 import pulse  # noqa: E402
-from runner import CORNERS, KIT_CELLS, PDK, bench_body, schematic, simulate  # noqa: E402
+from bench_tables import printed, require_kit  # noqa: E402
+from runner import CORNERS, bench_body, schematic, simulate  # noqa: E402
 from waveforms import read_table  # noqa: E402
 
 VDD = CORNERS["tt"][1]
@@ -23,21 +22,9 @@ CELLS = ["ilkeep_pgen_1", "ilkeep_rsdpffa_1", "ilkeep_rsdpffb_1"]
 PULSES = (2, 3)
 
 
-def printed(text: str, name: str) -> float:
-    match = re.search(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)
-    if not match:
-        pytest.fail(f"ngspice printed no {name}")
-    return float(match[1])
-
-
 def test_generator_width_matches_an_ngspice_measure(tmp_path):
     # Refuse to run without the simulator or the kit
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    models = PDK / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
-    for path in (models, KIT_CELLS):
-        if not path.is_file():
-            pytest.fail(f"{path}: the kit is missing; set PDK_ROOT")
+    require_kit()
     netlists = "".join(schematic(cell) for cell in CELLS)
 
     # Run the whole bench at tt and measure its table as the sign-off does

@@ -1,7 +1,6 @@
 # Retention figures against second measurements
 from __future__ import annotations
 
-import re
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ sys.path.insert(0, str(REPO / "benches"))
 sys.path.insert(0, str(REPO / "study"))
 
 import retention  # noqa: E402
+from bench_tables import printed  # noqa: E402
 from runner import CORNERS, bench_body, schematic, simulate  # noqa: E402
 from waveforms import read_table  # noqa: E402
 
@@ -20,13 +20,6 @@ VDD = CORNERS["tt"][1]
 
 def bench_netlists() -> str:
     return schematic("ilkeep_rsdpffa_1") + schematic("ilkeep_pgen_1")
-
-
-def printed(text: str, name: str) -> float:
-    match = re.search(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)
-    if not match:
-        pytest.fail(f"ngspice printed no {name}")
-    return float(match[1])
 
 
 def test_disturbance_and_sleep_supply_match_ngspice_measures(tmp_path):
