@@ -446,15 +446,15 @@ The standby currents behind the last row are, for a kept 1 and a kept 0, 15.6 an
 Retention sequence
 ~~~~~~~~~~~~~~~~~~
 
-The retention bench runs the sequence of Section IV of the paper on two flops at once, one that keeps 1 and one that keeps 0. Three functional cycles capture D, with SI toggling against it. RETN falls, and D and SI both take the level opposite to the kept state. A clock edge then sends a pulse while RETN is low and VVDD is on, CLR is pulsed, and the header turns off. A bench switch pulls VVDD to VSS for the 50 us sleep. The switch opens, the header turns on, a second clock edge sends a pulse with RETN still low, CLR is pulsed again, RETN rises, SE rises, three shift cycles load SI, and a final CLR clears the flop. Each clear lasts 2 ns, because SQ of the extracted variant A settles about 0.9 ns after CLR rises at slow_hot, and a 1 ns clear left SQ of the copy keeping 0 at 0.22 V when it was judged.
+The retention bench runs the sequence of Section IV of the paper on two flops at once, one that keeps 1 and one that keeps 0. Three functional cycles capture D, with SI toggling against it. RETN falls, and D and SI both take the level opposite to the kept state. A clock edge then sends a pulse while RETN is low and VVDD is on, CLR is pulsed, and the header turns off. A bench switch pulls VVDD to VSS for the 50 us sleep. The switch opens, the header turns on, a second clock edge sends a pulse with RETN still low, CLR is pulsed again, RETN rises, SE rises, three shift cycles load SI, and a final CLR clears the flop. Each clear lasts 2 ns, because SQ of the extracted variant A settles about 0.9 ns after CLR rises at slow_hot, and with a 1 ns clear, in a run of ``signoff sim signoff/ilkeep.toml retention_a --corner slow_hot`` before this bench was committed, SQ of the copy keeping 0 was still at 0.22 V when it was judged.
 
-PL comes from the extracted ilkeep_pgen_1 on VVDD. The generator drives the four buffer branches of a bank, with kit sg13g2_buf_2 cells standing in for ilkeep_buf_2. The first branch carries 10 fF of wire in four pieces and the PL pins of both copies and of two more flops of the same variant, and the other three branches carry their wire alone. The clock and every other input come through a kit 4x buffer on VDD, Q and SQ have 10 fF each, and D toggles every cycle. A kit PMOS of 4.2 um (14 fingers) stands in for ilkeep_hdrsw_4. Behind it, the generator's current at each clock edge droops VVDD to about 0.96 V at tt.
+PL comes from the extracted ilkeep_pgen_1 on VVDD. The generator drives the four buffer branches of a bank, with kit sg13g2_buf_2 cells standing in for ilkeep_buf_2. The first branch carries 10 fF of wire in four pieces and the PL pins of both copies and of two more flops of the same variant, and the other three branches carry their wire alone. The clock and every other input come through a kit 4x buffer on VDD, Q and SQ have 10 fF each, and D toggles every cycle. A kit PMOS of 4.2 um (14 fingers) stands in for ilkeep_hdrsw_4. Behind it, the generator's current at the clock edges droops VVDD to 0.96 V at tt and 0.87 V at slow_hot, in ``signoff run signoff/ilkeep.toml`` on commit 3527f9a, so the bench samples before clock edges too.
 
 The bench script judges every output against a reference model of the flop. It samples 100 ps before every edge of CLK and of the flop's inputs that follows 0.5 ns of steady inputs, and at the end. S and SB are judged at every sample and every 5 us while the header is off. Q and SQ are judged at every sample except from the header turning off until VVDD is back within 5% of the supply, where they float. A sample counts as an error when the node lies more than 10% of the supply from the expected rail, and the script prints the errors of each node beside their sum. The disturbance is the largest excursion of S or SB toward the other rail from RETN rising to the next input edge. The highest VVDD in sleep is taken from 1 us after the switch closes to 1 ns before it opens. The script also prints the number of pulses that reach the copies' PL pins while RETN is low and VVDD is on, which is 4 for a correct run.
 
 The disturbance is larger in variant A. At wake its clear discharges N3, between P3 and R1, and N3 shares charge with S when RETN rises. In variant B the clear discharges N2 behind P2 instead.
 
-The sign-off runs the sequence at tt and slow_hot and in 30 mismatch samples at tt (retention_a_mismatch and retention_b_mismatch). One run of the extracted variant A takes about 19 s of CPU time at tt and 22 s at slow_hot.
+The sign-off runs the sequence at tt and slow_hot and in 30 mismatch samples at tt (retention_a_mismatch and retention_b_mismatch). In the same run, one run of the extracted variant A took 26 s of CPU time at tt and 22 s at slow_hot, and 21 s on average over its 32 runs.
 
 Scan chain
 ~~~~~~~~~~
