@@ -4,7 +4,7 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 venv=${ILKEEP_VENV:-$root/.venv}
-apt_packages=(cmake g++ make libtomlplusplus-dev libgtest-dev rsync iverilog)
+apt_packages=(cmake g++ make libtomlplusplus-dev libgtest-dev rsync iverilog strace e2fsprogs)
 python_packages=(pytest==9.2.0 gdstk==1.0.2 klayout==0.30.12)
 
 # Install system packages that are missing
@@ -44,8 +44,12 @@ for tool in signoff ngspice klayout magic netgen; do
         exit 1
     fi
 done
-if [ ! -d "${PDK_ROOT:-/nonexistent}/ihp-sg13g2" ]; then
-    echo "install_deps: error: PDK_ROOT does not hold ihp-sg13g2" >&2
+if [ -z "${PDK_ROOT:-}" ]; then
+    echo "install_deps: error: PDK_ROOT is not set; set it to the folder that holds ihp-sg13g2" >&2
+    exit 1
+fi
+if [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then
+    echo "install_deps: error: $PDK_ROOT/ihp-sg13g2 is not a folder; set PDK_ROOT to the folder that holds ihp-sg13g2" >&2
     exit 1
 fi
 echo "install_deps: done"
