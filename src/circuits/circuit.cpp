@@ -15,6 +15,10 @@ namespace ilkeep {
 namespace {
 
 const char* nmos_model = "sg13_lv_nmos";
+
+// Greatest width or length of a device, far beyond any standard cell's, so that no drawn coordinate leaves the
+// GDS range
+constexpr Coord largest_device_size = 100000;
 const char* pmos_model = "sg13_lv_pmos";
 
 struct FamilyDevice {
@@ -227,7 +231,7 @@ CellSpec read_spec(const std::string& path)
         if (name != "cell" && name != "family" && name != "variant" && name != "options" && name != "devices")
             refuse(path, name, "unknown key");
     }
-    spec.cell = inputs::read_name(root["cell"], path, "cell");
+    spec.cell = inputs::read_cell_name(root["cell"], path, "cell");
     auto family_name = root["family"].value<std::string>();
     if (!family_name || family_name->empty())
         refuse(path, "family", "missing");
@@ -290,9 +294,9 @@ CellSpec read_spec(const std::string& path)
             // Keep every finger at least Act.a wide and every gate at least Gat.a long
             DeviceSize size;
             size.width = inputs::read_length((*table)["width"], path, prefix + ".width", rules::Act_a,
-                                             inputs::gds_coordinate_limit);
+                                             largest_device_size);
             size.length = inputs::read_length((*table)["length"], path, prefix + ".length", rules::Gat_a,
-                                              inputs::gds_coordinate_limit);
+                                              largest_device_size);
             size.fingers = static_cast<int>(
                 inputs::read_integer((*table)["fingers"], path, prefix + ".fingers", 1, size.width / rules::Act_a));
             if (size.width % (size.fingers * rules::grid_nm) != 0)
@@ -313,6 +317,21 @@ Circuit build_circuit(const CellSpec& spec)
     std::set<std::string> known;
     for (const auto& device : parts.devices)
         known.insert(device.name);
+    // Name the option that leaves out a device that the spec sizes
+    for (const auto& option : family.switches) {
+        if (spec.options.at(option) != 0)
+            continue;
+        CellSpec with_option = spec;
+        with_option.options[option] = 1;
+        std::string left_out;
+        for (const auto& device : family.circuit(with_option).devices)
+            if (!known.count(device.name) && spec.devices.count(device.name))
+                left_out += (left_out.empty() ? "" : ", ") + device.name;
+        if (!left_out.empty())
+            refuse(spec.path, "options." + option,
+                   "0 leaves " + left_out + " out of the " + circuit_name +
+                       " circuit, but the spec sizes them; remove their sizes or set options." + option + " = 1");
+    }
     for (const auto& [name, size] : spec.devices)
         if (!known.count(name))
             refuse(spec.path, "devices." + name, "the " + circuit_name + " circuit has no such device");

@@ -1,6 +1,7 @@
 // TOML input reading
 #pragma once
 
+#include <cstddef>
 #include <cstdint>
 #include <string>
 
@@ -29,6 +30,12 @@ std::int64_t read_integer(Node node, const std::string& path, const std::string&
 
 // Read a name that may serve as a file name and a LEF, CDL and Verilog identifier
 std::string read_name(Node node, const std::string& path, const std::string& key);
+
+// Read a cell name, which must also be no Verilog keyword and fit a GDS structure name
+std::string read_cell_name(Node node, const std::string& path, const std::string& key);
+
+// Longest cell name, the GDSII format's limit for a structure name
+inline constexpr std::size_t cell_name_limit = 32;
 
 // Read a text that must equal what the generator draws
 void read_fixed_text(Node node, const std::string& path, const std::string& key, const std::string& drawn);

@@ -1,6 +1,7 @@
 // Row template
 #include "template/template.hpp"
 
+#include <algorithm>
 #include <set>
 #include <stdexcept>
 
@@ -72,6 +73,11 @@ public:
     std::string name(const toml::table& table, const std::string& group, const std::string& key)
     {
         return inputs::read_name(take(table, group, key), path_, group + "." + key);
+    }
+
+    std::string cell_name(const toml::table& table, const std::string& group, const std::string& key)
+    {
+        return inputs::read_cell_name(take(table, group, key), path_, group + "." + key);
     }
 
     std::string text(const toml::table& table, const std::string& group, const std::string& key)
@@ -187,7 +193,7 @@ RowTemplate read_template(const std::string& path)
     row.island_bottom_min = reader.length(islands, "islands", "bottom_min", true);
 
     const auto& taps = reader.group("taps");
-    row.tap_cell = reader.name(taps, "taps", "cell");
+    row.tap_cell = reader.cell_name(taps, "taps", "cell");
     row.tap_pitch = reader.length(taps, "taps", "pitch");
 
     reader.check_unknown({"reason", "nmos_reason", "pmos_reason", "side_reason"});
@@ -204,6 +210,17 @@ RowTemplate read_template(const std::string& path)
             reader.fail("pin_tracks.y", "tracks must lie at whole multiples of the pitch");
     if (row.pin_tracks.front() - rules::M1_a / 2 - row.rail_width / 2 < rules::M1_b)
         reader.fail("rails.width", "leaves less than M1.b to the first track");
+    if (row.rail_width < rules::M1_a)
+        reader.fail("rails.width", geometry::um_text(row.rail_width) + " um is narrower than M1.a (" +
+                                       geometry::um_text(rules::M1_a) + " um)");
+
+    // Keep the edges of shapes centred on a line on the grid
+    if (row.rail_width % (2 * rules::grid_nm) != 0)
+        reader.fail("rails.width", "puts the edges of a rail centred on the cell's edge off the " +
+                                       geometry::um_text(rules::grid_nm) + " um grid");
+    if (row.vdd_line_width % (2 * rules::grid_nm) != 0)
+        reader.fail("vdd_line.width", "puts the edges of a line centred on its track off the " +
+                                          geometry::um_text(rules::grid_nm) + " um grid");
 
     // Keep Mn.b from the line to a Via1 landing that runs along it on the next track
     Coord landing_half = rules::V1_a / 2 + rules::Mn_c;
@@ -231,6 +248,35 @@ RowTemplate read_template(const std::string& path)
     if (row.nmos_bottom < rules::pSD_j)
         reader.fail("devices.nmos_bottom", "breaks pSD.j to a tap in the facing row");
 
+    // Keep every shape far enough from a side that two cells abut with any neighbour
+    auto half = [](Coord rule) { return (rule / 2 + rules::grid_nm - 1) / rules::grid_nm * rules::grid_nm; };
+    const struct {
+        const char* key;
+        Coord value;
+        Coord least;
+        const char* rule;
+    } sides[] = {
+        {"devices.side_activ", row.side_activ, rules::NW_c, "NW.c, which a PMOS at the end of a row needs"},
+        {"devices.side_gate", row.side_gate, std::max(rules::pSD_i, rules::pSD_j),
+         "pSD.i and pSD.j, which a tap's pSD reaching its own side needs"},
+        {"devices.side_poly", row.side_poly, half(rules::Gat_b), "half of Gat.b"},
+        {"devices.side_metal1", row.side_metal1, half(rules::M1_b), "half of M1.b"},
+    };
+    for (const auto& side : sides)
+        if (side.value < side.least)
+            reader.fail(side.key, geometry::um_text(side.value) + " um is less than the " +
+                                      geometry::um_text(side.least) + " um of " + side.rule);
+
+    // Put the Metal2 tracks at the same places in a cell and in its mirror image
+    if (row.metal2_pitch < rules::Mn_a + rules::Mn_b)
+        reader.fail("routing.metal2_pitch", geometry::um_text(row.metal2_pitch) + " um is less than Mn.a plus Mn.b (" +
+                                                geometry::um_text(rules::Mn_a + rules::Mn_b) + " um)");
+    if (row.site_width % row.metal2_pitch != 0)
+        reader.fail("site.width", "is not a whole number of Metal2 pitches (routing.metal2_pitch)");
+    if (2 * row.metal2_x_offset != row.metal2_pitch)
+        reader.fail("routing.metal2_x_offset", "must be half of routing.metal2_pitch, so that the tracks lie at the "
+                                               "same places in a cell and in its mirror image");
+
     // Derive the island band from the strips of the mirrored rows below and above
     Coord island_bottom = rules::NW_b1 - row.nwell_bottom;
     Coord island_top = 2 * row.height - row.nwell_top - rules::NW_b1;
@@ -250,6 +296,17 @@ RowTemplate read_template(const std::string& path)
     if (row.tap_pitch / 2 > rules::LU_b)
         reader.fail("taps.pitch", "leaves cells more than LU.b from a tap");
     return row;
+}
+
+void check_cell_name(const RowTemplate& row, const std::string& spec_path, const std::string& cell,
+                     const std::string& family)
+{
+    if (cell == row.site_name || cell == row.site_name + "_site")
+        inputs::refuse(spec_path, "cell", "'" + cell + "' is taken by the site " + row.site_name + " of " + row.path +
+                                              " and its LEF");
+    if (cell == row.tap_cell && family != "tap")
+        inputs::refuse(spec_path, "cell", "'" + cell + "' is the tap's name in " + row.path +
+                                              ", so only a spec of family tap may take it");
 }
 
 }  // namespace ilkeep

@@ -56,4 +56,8 @@ struct RowTemplate {
 // Read and check a template; throws std::runtime_error naming the file and key.
 RowTemplate read_template(const std::string& path);
 
+// Refuse a cell name that the template's site or tap takes; throws std::runtime_error naming the spec and key.
+void check_cell_name(const RowTemplate& row, const std::string& spec_path, const std::string& cell,
+                     const std::string& family);
+
 }  // namespace ilkeep

@@ -1,4 +1,6 @@
 // Spec reader and circuit tests
+#include <sys/stat.h>
+
 #include <map>
 #include <string>
 #include <vector>
@@ -15,6 +17,7 @@ using ilkeep::testing::names_all;
 using ilkeep::testing::Refusal;
 using ilkeep::testing::runtime_error_of;
 using ilkeep::testing::source_path;
+using ilkeep::testing::TemporaryFolder;
 
 std::string case_path(const std::string& name)
 {
@@ -105,8 +108,25 @@ INSTANTIATE_TEST_SUITE_P(
         Refusal{"length_below_gat.toml", {"devices.MN.length", "0.125"}},
         Refusal{"width_not_finite.toml", {"devices.MN.width", "GDS coordinate range"}},
         Refusal{"width_past_gds.toml", {"devices.MN.width", "GDS coordinate range"}},
-        Refusal{"cell_name_path.toml", {"cell", "../ilkeep_inv_1"}}),
+        Refusal{"cell_name_path.toml", {"cell", "../ilkeep_inv_1"}},
+        Refusal{"cell_module.toml", {"cell", "'module' is a Verilog keyword"}},
+        Refusal{"cell_endmodule.toml", {"cell", "'endmodule' is a Verilog keyword"}},
+        Refusal{"cell_wire.toml", {"cell", "'wire' is a Verilog keyword"}},
+        Refusal{"cell_input.toml", {"cell", "'input' is a Verilog keyword"}},
+        Refusal{"cell_logic.toml", {"cell", "'logic' is a Verilog keyword"}},
+        Refusal{"cell_name_33.toml", {"cell", "33 characters", "32"}},
+        Refusal{"length_past_limit.toml", {"devices.MN.length", "0.13 to 100 um"}},
+        Refusal{"flop_a_scan_off.toml", {"options.scan", "MSEN", "MSQP", "options.scan = 1"}},
+        Refusal{"flop_a_clear_off.toml", {"options.clear", "MP3, MR1, MR2"}}),
     [](const ::testing::TestParamInfo<Refusal>& info) { return info.param.file.substr(0, info.param.file.find('.')); });
+
+// Limits of names and sizes
+
+TEST(Spec, LongestCellNameAndGateAreRead)
+{
+    EXPECT_EQ(read_spec(case_path("cell_name_32.toml")).cell.size(), 32u);
+    EXPECT_EQ(build_circuit(read_spec(case_path("length_at_limit.toml"))).device("MN").length, 100000);
+}
 
 // Missing files
 
@@ -116,6 +136,14 @@ TEST(SpecFile, MissingSpecIsNamedWithoutALineNumber)
     std::string message = refusal_of(path);
     EXPECT_TRUE(names_all(message, {path + ": cannot read"}));
     EXPECT_EQ(message.find(path + ":0"), std::string::npos) << message;
+}
+
+TEST(SpecFile, FifoIsRefusedWithoutWaiting)
+{
+    TemporaryFolder folder;
+    std::string path = (folder.path() / "spec.toml").string();
+    ASSERT_EQ(::mkfifo(path.c_str(), 0600), 0);
+    EXPECT_TRUE(names_all(refusal_of(path), {path + ": cannot read", "not a regular file"}));
 }
 
 TEST(SpecFile, FolderIsRefused)

@@ -94,7 +94,15 @@ INSTANTIATE_TEST_SUITE_P(
         Limit{"vdd_line", "max_width", "0.22", "0.225"},
         Limit{"vdd_line", "max_width", "0.22", "0.215"},
         Limit{"taps", "pitch", "40.0", "40.01"},
-        Limit{"routing", "metal2_pitch", "0.005", "0"},
+        Limit{"rails", "width", "0.16", "0.15"},
+        Limit{"rails", "width", "0.30", "0.295"},
+        Limit{"vdd_line", "width", "0.21", "0.215"},
+        Limit{"devices", "side_activ", "0.31", "0.305"},
+        Limit{"devices", "side_gate", "0.30", "0.295"},
+        Limit{"devices", "side_poly", "0.09", "0.085"},
+        Limit{"devices", "side_metal1", "0.09", "0.085"},
+        Limit{"routing", "metal2_x_offset", "0.24", "0.235"},
+        Limit{"routing", "metal2_x_offset", "0.24", "0.245"},
         Limit{"site", "tracks", "7", "8"}),
     [](const ::testing::TestParamInfo<Limit>& info) {
         return info.param.group + "_" + info.param.key + "_" + std::to_string(info.index);
@@ -157,7 +165,15 @@ INSTANTIATE_TEST_SUITE_P(
               {"wells", "psd_bottom", "1.495"},
               {"devices", "pmos_bottom_min", "1.805"},
               {"islands", "bottom_min", "0.305"}},
-             {"islands.bottom_min", "NW.b"}}),
+             {"islands.bottom_min", "NW.b"}},
+        Band{"metal2_pitch_holds_two_wires",
+             {{"site", "width", "0.41"}, {"routing", "metal2_pitch", "0.41"}, {"routing", "metal2_x_offset", "0.205"}},
+             {{"site", "width", "0.40"}, {"routing", "metal2_pitch", "0.40"}, {"routing", "metal2_x_offset", "0.20"}},
+             {"routing.metal2_pitch", "Mn.a plus Mn.b"}},
+        Band{"site_holds_whole_metal2_pitches",
+             {{"site", "width", "0.96"}},
+             {{"site", "width", "0.965"}},
+             {"site.width", "whole number of Metal2 pitches"}}),
     [](const ::testing::TestParamInfo<Band>& info) { return info.param.name; });
 
 TEST(TemplateBand, RealIslandKeepsNwB1ToBothFacingStrips)
@@ -223,7 +239,13 @@ INSTANTIATE_TEST_SUITE_P(
         Refused{"site_name_with_space", {{"site", "name", "\"ilkeep 7t\""}}, {"site.name"}},
         Refused{"symmetry_unknown", {{"site", "symmetry", "\"Z\""}}, {"site.symmetry"}},
         Refused{"tap_name_path", {{"taps", "cell", "\"../ilkeep_tap\""}}, {"taps.cell"}},
-        Refused{"negative_offset", {{"routing", "metal2_x_offset", "-0.24"}}, {"routing.metal2_x_offset"}}),
+        Refused{"negative_offset", {{"routing", "metal2_x_offset", "-0.24"}}, {"routing.metal2_x_offset"}},
+        Refused{"rail_far_below_m1_a", {{"rails", "width", "0.005"}}, {"rails.width", "M1.a"}},
+        Refused{"rail_edges_off_grid", {{"rails", "width", "0.295"}}, {"rails.width", "grid"}},
+        Refused{"no_side_activ", {{"devices", "side_activ", "0"}}, {"devices.side_activ", "NW.c"}},
+        Refused{"metal2_track_on_side", {{"routing", "metal2_x_offset", "0"}}, {"routing.metal2_x_offset"}},
+        Refused{"site_one_grid_step", {{"site", "width", "0.005"}}, {"site.width", "Metal2 pitches"}},
+        Refused{"tap_named_module", {{"taps", "cell", "\"module\""}}, {"taps.cell", "Verilog keyword"}}),
     [](const ::testing::TestParamInfo<Refused>& info) { return info.param.name; });
 
 TEST(TemplateValue, GdsCoordinateLimitIsAccepted)

@@ -42,6 +42,22 @@ TEST(Template, RealTemplateReads)
     EXPECT_EQ(row.tap_pitch, 36000);
 }
 
+// Cell names that the template takes
+
+TEST(Template, SiteAndTapNamesAreRefusedAsCellNames)
+{
+    std::string path = source_path("template/ilkeep_7t.toml");
+    RowTemplate row = read_template(path);
+    for (const std::string cell : {"ilkeep_7t", "ilkeep_7t_site"}) {
+        std::string message = runtime_error_of([&] { check_cell_name(row, "spec.toml", cell, "inverter"); });
+        EXPECT_TRUE(names_all(message, {"spec.toml: cell", cell, "site", path}));
+    }
+    std::string message = runtime_error_of([&] { check_cell_name(row, "spec.toml", "ilkeep_tap", "inverter"); });
+    EXPECT_TRUE(names_all(message, {"spec.toml: cell", "tap", path}));
+    EXPECT_NO_THROW(check_cell_name(row, "spec.toml", "ilkeep_tap", "tap"));
+    EXPECT_NO_THROW(check_cell_name(row, "spec.toml", "ilkeep_7t_tap", "inverter"));
+}
+
 // Refused templates
 
 class TemplateRefusal : public ::testing::TestWithParam<Refusal> {};
