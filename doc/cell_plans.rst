@@ -53,7 +53,7 @@ A cell has three bands. You write each band as a string, left to right, with dif
 
 A device with several fingers takes one column per finger. The NMOS and PMOS of one column share one gate when their gate nets and lengths agree, and the drawer splits the poly otherwise. A tie may share its column with a device of another band, as long as that device's gate keeps Gat.d from the tie.
 
-A device narrower than a contact with Cnt.c on both sides (0.30 um) is drawn at its own width, and the drawer widens the diffusion to 0.30 um around each of its contacts, from the band's edge. Such a contact stands 0.14 um (Gat.d plus Cnt.c) from the gate instead of Cnt.f, so that the widened diffusion keeps Gat.d from the gate's poly. Where two devices of different widths share a diffusion, the wider one's active steps back Gat.d from the narrower gate for the same reason. A device below Act.a is refused.
+A device narrower than a contact with Cnt.c on both sides (0.30 um) is drawn at its own width, and the drawer widens the diffusion to 0.30 um around each of its contacts, from the band's edge. Such a contact stands 0.14 um (Gat.d plus Cnt.c) from the gate instead of Cnt.f, so that the widened diffusion keeps Gat.d from the gate's poly. Where two devices of different widths share a diffusion, the wider one's active steps back Gat.d from the narrower gate for the same reason. The drawer puts the end contacts of one net on one line at one x in every band of the column, at the clearance of the narrower device, so that one strap joins them, and the wider device's active follows its moved contact. The shared contacts of one net between the same two columns are aligned in the same way, with the narrower devices' clearance on both sides, which may widen the pitch. A device below Act.a is refused.
 
 Lines N are the contact positions between columns N - 1 and N. Line 0 lies left of the first column. Where a break leaves two ends in one gap, ``line(N, -1)`` is the end of the active on the left and ``line(N, +1)`` the start of the active on the right. A tie's contacts lie on the line of its own column.
 
@@ -112,6 +112,72 @@ Wires
 
 The drawer also joins every contact of one net on one x with a Metal1 strap, runs the VSS contacts of the lower band to the VSS rail and the VVDD contacts of the upper band to the VVDD rail, and grows a piece of Metal1 that is smaller than M1.d along a free side.
 
+Widths
+------
+
+Each plan fits every device in the range of widths below, with the other devices at the sizes of the committed spec. Every width inside a range draws, in steps of 5 nm, or of 10 nm for a device of two fingers so that each finger lies on the grid. The generator refuses a width outside the range of its plan before it draws, naming the device's key, for example ``devices.MC1N.width``. The unit tests in ``tests/unit/plan_widths_test.cpp`` draw every width of every range. The drawer's checks do not stand in for the kit's rules, so each end of each range was also drawn once, one device at a time, in a probe library of 80 cells that ``signoff run --only drc,lvs`` judged. Every cell passed LVS and all but two passed DRC. MPASS2 and MP2 at 0.70 um broke NW.d to the island's NWell at its corner, and MP2 also pSD.j, so their ranges end at 0.56 um and the drawer now refuses an NMOS within NW.d of an island's NWell corner to corner. Combinations of widths have not been through the kit's DRC.
+
+.. list-table:: Inverter
+   :header-rows: 1
+
+   * - Device
+     - Least (um)
+     - Greatest (um)
+   * - MN
+     - 0.15
+     - 0.67
+   * - MP
+     - 0.15
+     - 0.72
+
+.. list-table:: Pulse generator
+   :header-rows: 1
+
+   * - Device
+     - Least (um)
+     - Greatest (um)
+   * - MC1N, MC2N
+     - 0.15
+     - 0.345
+   * - MC3N, MC4N, MC5N, MNC, MND
+     - 0.15
+     - 0.67
+   * - MC1P to MC5P, MPC, MPD
+     - 0.15
+     - 0.72
+   * - MON, two fingers
+     - 0.30
+     - 1.34
+   * - MOP, two fingers
+     - 0.30
+     - 1.44
+
+The pulse generator plan raises each wire of the chain above the VSS strap of a wider NMOS that it crosses. The wire of N1 also passes under the CLK landing, which holds MC1N and MC2N at 0.345 um.
+
+.. list-table:: Retention flop, variant A
+   :header-rows: 1
+
+   * - Device
+     - Least (um)
+     - Greatest (um)
+   * - MSEN, MDN1, MDN2, MSIN1, MSIN2, MDPN, MQN, MP3, MR1, MR2, MPLBN, MFN, MT2N, MSQN
+     - 0.15
+     - 0.67
+   * - MSEP, MDP1, MDP2, MSIP1, MSIP2, MDPP, MQP, MPLBP, MFP, MT2P, MSQP
+     - 0.15
+     - 0.72
+   * - MPASS1, MP1, MPASS2, MP2
+     - 0.15
+     - 0.56
+   * - MLN1, MLN2
+     - 0.15
+     - 0.32
+   * - MLP1, MLP2
+     - 0.15
+     - 0.15
+
+The island PMOS MLP1 and MLP2 grow down towards the RETN bar under the island, which keeps Gat.b from their gates only at 0.15 um. The pass and retention NMOS of the top band reach the island's NWell, corner to corner, when they are wider than 0.56 um. The flop plan also refuses MLN1 and MLN2 when both are wider than a contact (0.30 um), because the VSS landing between them then comes within M1.b of S.
+
 Checks
 ------
 
@@ -127,7 +193,7 @@ The drawer refuses a plan, and writes nothing, in the cases below. The unit test
    * - pitches
      - a pitch of the plan lies below the one that the rules give
    * - islands
-     - a device lies outside its island or cut, or a strip piece with PMOS has no VVDD tie
+     - a device lies outside its island or cut, a strip piece with PMOS has no VVDD tie, or an NMOS active comes within NW.d of an island's NWell, corner to corner
    * - wires
      - a gate contact names a net that the column's gates do not carry, a Metal2 wire lies on the VDD line's track, or an anchor has no contact of the wire's net
    * - spacing

@@ -134,6 +134,9 @@ struct Slot {
     // Range of a contact beside the gate, wider than the device where the device is narrower than a contact
     Coord pad_y0 = 0;
     Coord pad_y1 = 0;
+    // Distance from the gate's edge to the contact at each end of the active
+    Coord left_end = 0;
+    Coord right_end = 0;
 };
 
 bool covers(const Slot& slot, Coord y0, Coord y1)
@@ -149,12 +152,12 @@ Coord clearance(const Slot& slot, Coord y0, Coord y1)
     return std::max<Coord>(rules::Cnt_f, rules::Gat_d + rules::Cnt_c);
 }
 
-// Diffusion from a gate to the far side of its end contact
-Coord end_extent(const Slot& slot)
+// Diffusion from a gate to the far side of its end contact, on the left (side -1) or the right (side +1)
+Coord end_extent(const Slot& slot, int side)
 {
     if (slot.kind != SlotKind::Device)
         return 0;
-    return clearance(slot, slot.pad_y0, slot.pad_y1) + rules::Cnt_a + rules::Cnt_c;
+    return (side < 0 ? slot.left_end : slot.right_end) + rules::Cnt_a + rules::Cnt_c;
 }
 
 // Range of the contacts in a diffusion that two devices share
@@ -250,6 +253,7 @@ private:
     void read_bands();
     void check_nets();
     void size_slots();
+    void align_ends();
     void build_poly();
     void build_constraints();
     void place();
@@ -534,18 +538,57 @@ void Drawer::size_slots()
                 slot.pad_y1 = slot.y0 + tie_width;
             else if (slot.width < tie_width)
                 slot.pad_y0 = slot.y1 - tie_width;
+            slot.left_end = clearance(slot, slot.pad_y0, slot.pad_y1);
+            slot.right_end = slot.left_end;
 
             // Hold the diffusion and its contacts to the band
             Coord bottom = std::min(slot.y0, slot.pad_y0);
             Coord top = std::max(slot.y1, slot.pad_y1);
+            std::string band_keys = " of " + row_.path + " (devices.";
             if (band == Band::Lower && top > row_.nmos_top_max)
-                refuse(key + ": reaches above the NMOS band in " + where);
+                refuse(key + ": reaches above the NMOS band in " + where + ", set by the template's band" + band_keys +
+                       "nmos_bottom to devices.nmos_top_max, " + um_text(row_.nmos_bottom) + " to " +
+                       um_text(row_.nmos_top_max) + " um)");
             if (band == Band::Upper && !slot.nmos && bottom < row_.pmos_bottom_min)
-                refuse(key + ": reaches below the PMOS band in " + where);
+                refuse(key + ": reaches below the PMOS band in " + where + ", set by the template's band" + band_keys +
+                       "pmos_bottom_min to devices.pmos_top, " + um_text(row_.pmos_bottom_min) + " to " +
+                       um_text(row_.pmos_top) + " um)");
             if (band == Band::Upper && slot.nmos && in_island(column) && bottom < row_.island_top_max + rules::NW_d)
-                refuse(key + ": comes within NW.d of the island below it in " + where);
+                refuse(key + ": comes within NW.d of the island below it in " + where + ", whose top is islands.top_max of " +
+                       row_.path);
             if (band == Band::Island && bottom < row_.island_bottom_min + rules::NW_c)
-                refuse(key + ": is wider than the island band holds in " + where);
+                refuse(key + ": is wider than the island band holds in " + where + ", set by islands.bottom_min and "
+                       "islands.top_max of " + row_.path);
+        }
+    }
+}
+
+// Put the end contacts of one net beside one gate on one x in every band, so that one strap joins them. They take
+// the clearance of a device narrower than a contact, whose contact stands further from the gate.
+void Drawer::align_ends()
+{
+    for (int column = 0; column < columns_; ++column) {
+        for (int side : {-1, +1}) {
+            std::map<std::string, std::vector<Slot*>> ends;
+            for (Band band : all_bands) {
+                Slot& slot = bands_[band][column];
+                if (slot.kind != SlotKind::Device || (side < 0 ? slot.joined_left : slot.joined_right))
+                    continue;
+                ends[side < 0 ? slot.left : slot.right].push_back(&slot);
+            }
+
+            // Measure from the left gate edge, where gates of one column may differ in length
+            for (auto& [net, slots] : ends) {
+                Coord farthest = 0;
+                for (const Slot* slot : slots)
+                    farthest = std::max(farthest, side < 0 ? slot->left_end : slot->length + slot->right_end);
+                for (Slot* slot : slots) {
+                    if (side < 0)
+                        slot->left_end = farthest;
+                    else
+                        slot->right_end = farthest - slot->length;
+                }
+            }
         }
     }
 }
@@ -723,8 +766,8 @@ void Drawer::build_constraints()
                                                 left_length + std::max<Coord>(rules::Gat_b, rules::Gat_d + rules::Act_c),
                                                 "Gat.d and Act.c beside the step between unequal widths" + where});
                 } else {
-                    Coord left_end = end_extent(left);
-                    Coord right_end = end_extent(slot);
+                    Coord left_end = end_extent(left, +1);
+                    Coord right_end = end_extent(slot, -1);
                     Coord spacing = end_spacing(band, left, slot);
                     std::string rule = spacing == rules::Act_b ? "Act.b" : "pSD.c and pSD.d";
                     constraints_.push_back(
@@ -732,6 +775,35 @@ void Drawer::build_constraints()
                 }
             }
             previous = column;
+        }
+    }
+
+    // Leave room for the shared contacts of one net on one x across the bands, at the narrower devices' clearances
+    for (int column = 0; column + 1 < columns_; ++column) {
+        struct Reach {
+            Coord left = 0;
+            Coord right = 0;
+        };
+        std::map<std::string, std::vector<Reach>> shared;
+        for (Band band : all_bands) {
+            const Slot& slot = bands_[band][column];
+            if (slot.kind != SlotKind::Device || !slot.joined_right || !slot.right_contact)
+                continue;
+            const Slot& next = bands_[band][column + 1];
+            auto [y0, y1] = shared_range(slot, next);
+            shared[slot.right].push_back({slot.length + clearance(slot, y0, y1), clearance(next, y0, y1)});
+        }
+        for (const auto& [net, reaches] : shared) {
+            Reach most;
+            bool differ = false;
+            for (const Reach& reach : reaches) {
+                differ = differ || reach.left != reaches.front().left || reach.right != reaches.front().right;
+                most.left = std::max(most.left, reach.left);
+                most.right = std::max(most.right, reach.right);
+            }
+            if (differ)
+                constraints_.push_back({column, column + 1, most.left + rules::Cnt_a + most.right,
+                                        "Cnt.f and Cnt.a around the shared contacts of " + net + " across the bands"});
         }
     }
 
@@ -758,9 +830,9 @@ void Drawer::build_constraints()
                     Coord length = slot.kind == SlotKind::Tie ? tie_width : slot.length;
                     std::string reason = "Gat.d from the gate of " + piece.net + " to the active of " + column_text(b);
                     if (b < a && !(slot.kind == SlotKind::Device && slot.joined_right))
-                        constraints_.push_back({b, a, length + end_extent(slot) + rules::Gat_d, reason});
+                        constraints_.push_back({b, a, length + end_extent(slot, +1) + rules::Gat_d, reason});
                     if (b > a && !(slot.kind == SlotKind::Device && slot.joined_left))
-                        constraints_.push_back({a, b, piece.length + end_extent(slot) + rules::Gat_d, reason});
+                        constraints_.push_back({a, b, piece.length + end_extent(slot, -1) + rules::Gat_d, reason});
                 }
             }
         }
@@ -773,7 +845,9 @@ void Drawer::build_constraints()
             return true;
         return right_side ? !slot.joined_right : !slot.joined_left;
     };
-    auto extent = [&](Band band, int column) { return end_extent(bands_[band][column]); };
+    auto extent = [&](Band band, int column, bool right_side) {
+        return end_extent(bands_[band][column], right_side ? +1 : -1);
+    };
     auto enclosure = [&](Band band, int column) {
         return bands_[band][column].kind == SlotKind::Tie ? rules::NW_e : rules::NW_c;
     };
@@ -804,7 +878,8 @@ void Drawer::build_constraints()
                     bool right = b > a;
                     if (!outer(Band::Island, a, right) || !outer(other.band, b, !right))
                         continue;
-                    Coord space = enclosure(Band::Island, a) + other.space + extent(Band::Island, a) + extent(other.band, b);
+                    Coord space = enclosure(Band::Island, a) + other.space + extent(Band::Island, a, right) +
+                                  extent(other.band, b, !right);
                     if (right)
                         constraints_.push_back({a, b, slot_length(a, Band::Island) + space, other.reason});
                     else
@@ -825,7 +900,8 @@ void Drawer::build_constraints()
                 bool right = b > a;
                 if (!outer(Band::Upper, a, right) || !outer(Band::Upper, b, !right))
                     continue;
-                Coord space = rules::NW_d + enclosure(Band::Upper, b) + extent(Band::Upper, a) + extent(Band::Upper, b);
+                Coord space = rules::NW_d + enclosure(Band::Upper, b) + extent(Band::Upper, a, right) +
+                              extent(Band::Upper, b, !right);
                 std::string reason = "NW.d from the NMOS of " + column_text(a) + " to the strip";
                 if (right)
                     constraints_.push_back({a, b, slot_length(a, Band::Upper) + space, reason});
@@ -854,14 +930,14 @@ std::vector<ContactLine> Drawer::contact_lines() const
             Coord right_gate = x_[column] + slot.length;
 
             // Contact the left end
-            Coord end = clearance(slot, slot.pad_y0, slot.pad_y1);
             if (!slot.joined_left)
-                lines.push_back({band, column, +1, slot.left, x_[column] - end - rules::Cnt_a, slot.pad_y0, slot.pad_y1,
-                                 column, false});
+                lines.push_back({band, column, +1, slot.left, x_[column] - slot.left_end - rules::Cnt_a, slot.pad_y0,
+                                 slot.pad_y1, column, false});
 
             // Contact the right end or the shared diffusion, centred where the clearances allow
             if (!slot.joined_right) {
-                lines.push_back({band, column + 1, -1, slot.right, right_gate + end, slot.pad_y0, slot.pad_y1, column, false});
+                lines.push_back({band, column + 1, -1, slot.right, right_gate + slot.right_end, slot.pad_y0, slot.pad_y1,
+                                 column, false});
             } else if (slot.right_contact) {
                 const Slot& next = slots[column + 1];
                 auto [y0, y1] = shared_range(slot, next);
@@ -871,6 +947,33 @@ std::vector<ContactLine> Drawer::contact_lines() const
                 lines.push_back({band, column + 1, 0, slot.right, x, y0, y1, -1, true});
             }
         }
+    }
+
+    // Move the shared contacts of one net between two columns onto one x where the bands' clearances differ
+    std::map<std::pair<int, std::string>, std::vector<ContactLine*>> shared;
+    for (auto& line : lines)
+        if (line.centred)
+            shared[{line.gap, line.net}].push_back(&line);
+    for (auto& [key, group] : shared) {
+        bool apart = false;
+        for (const ContactLine* line : group)
+            apart = apart || line->x != group.front()->x;
+        if (!apart)
+            continue;
+        int column = key.first - 1;
+        Coord left_gate = x_[column];
+        Coord low = std::numeric_limits<Coord>::min();
+        Coord high = std::numeric_limits<Coord>::max();
+        for (const ContactLine* line : group) {
+            const Slot& slot = bands_.at(line->band)[column];
+            const Slot& next = bands_.at(line->band)[column + 1];
+            left_gate = std::max(left_gate, x_[column] + slot.length);
+            low = std::max(low, x_[column] + slot.length + clearance(slot, line->y0, line->y1));
+            high = std::min(high, x_[column + 1] - clearance(next, line->y0, line->y1) - rules::Cnt_a);
+        }
+        Coord x = std::clamp(snap_down((left_gate + x_[column + 1] - rules::Cnt_a) / 2), low, std::max(low, high));
+        for (ContactLine* line : group)
+            line->x = x;
     }
 
     // Find each strap's extent from its contacts
@@ -1213,16 +1316,15 @@ std::vector<std::pair<Coord, Coord>> Drawer::strip_cuts() const
             if (slot.kind == SlotKind::Empty)
                 continue;
             Coord enclosure = slot.kind == SlotKind::Tie ? rules::NW_e : rules::NW_c;
-            Coord extent = end_extent(slot);
-            low = std::min(low, x_[column] - extent - enclosure - rules::NW_b1);
-            high = std::max(high, x_[column] + slot.length + extent + enclosure + rules::NW_b1);
+            low = std::min(low, x_[column] - end_extent(slot, -1) - enclosure - rules::NW_b1);
+            high = std::max(high, x_[column] + slot.length + end_extent(slot, +1) + enclosure + rules::NW_b1);
         }
         for (int column = island.cut_first; column <= island.cut_last; ++column) {
             const Slot& slot = bands_.at(Band::Upper)[column];
             if (slot.kind != SlotKind::Device)
                 continue;
-            low = std::min(low, x_[column] - end_extent(slot) - rules::NW_d);
-            high = std::max(high, x_[column] + slot.length + end_extent(slot) + rules::NW_d);
+            low = std::min(low, x_[column] - end_extent(slot, -1) - rules::NW_d);
+            high = std::max(high, x_[column] + slot.length + end_extent(slot, +1) + rules::NW_d);
         }
         if (low > high)
             refuse("island " + std::to_string(&island - &plan_.islands[0]) + " holds no device or tie");
@@ -1298,6 +1400,7 @@ std::unique_ptr<geometry::Cell> Drawer::draw()
     read_bands();
     check_nets();
     size_slots();
+    align_ends();
     build_poly();
     build_constraints();
 
@@ -1351,8 +1454,8 @@ std::unique_ptr<geometry::Cell> Drawer::draw_shapes()
             if (slot.kind != SlotKind::Device)
                 continue;
             // Step a wider diffusion back Gat.d from a narrower neighbour's gate
-            Coord x0 = x_[column] - end_extent(slot);
-            Coord x1 = x_[column] + slot.length + end_extent(slot);
+            Coord x0 = x_[column] - end_extent(slot, -1);
+            Coord x1 = x_[column] + slot.length + end_extent(slot, +1);
             if (slot.joined_left) {
                 const Slot& previous = slots[column - 1];
                 x0 = x_[column - 1] + previous.length + (covers(previous, slot.y0, slot.y1) ? 0 : rules::Gat_d);
@@ -1626,15 +1729,14 @@ std::unique_ptr<geometry::Cell> Drawer::draw_shapes()
             if (slot.kind == SlotKind::Empty)
                 continue;
             Coord enclosure = slot.kind == SlotKind::Tie ? rules::NW_e : rules::NW_c;
-            Coord extent = end_extent(slot);
             Coord x = x_[column] + offset_;
-            low = std::min(low, x - extent - enclosure);
-            high = std::max(high, x + slot.length + extent + enclosure);
+            low = std::min(low, x - end_extent(slot, -1) - enclosure);
+            high = std::max(high, x + slot.length + end_extent(slot, +1) + enclosure);
             // Cover each run of joined PMOS with one implant, pSD.c around the active and pSD.i around each gate
             if (slot.kind == SlotKind::Device) {
-                Coord x0 = slot.joined_left ? x_[column - 1] + offset_ : x - extent;
+                Coord x0 = slot.joined_left ? x_[column - 1] + offset_ : x - end_extent(slot, -1);
                 Coord x1 = slot.joined_right ? x_[column + 1] + offset_ + bands_[Band::Island][column + 1].length
-                                             : x + slot.length + extent;
+                                             : x + slot.length + end_extent(slot, +1);
                 Rect active{x0, std::min(slot.y0, slot.pad_y0), x1, std::max(slot.y1, slot.pad_y1)};
                 Rect channel{x, slot.y0, x + slot.length, slot.y1};
                 Rect implant = active.expanded(rules::pSD_c, rules::pSD_c).united(channel.expanded(rules::pSD_i, rules::pSD_i));
@@ -1953,6 +2055,40 @@ std::unique_ptr<geometry::Cell> Drawer::draw_shapes()
                     refuse(std::string(spec.first.name) + " of " + net + " near " +
                            point_text(rects.front().x0, rects.front().y0) + " has less area than the layer's minimum (" +
                            std::to_string(spec.second) + " nm2)");
+            }
+        }
+    }
+
+    // Keep every NMOS active NW.d from an island's NWell, measured corner to corner, because the pitches hold it
+    // only along the bands and a wider NMOS beside the island may reach past the corner
+    std::vector<Rect> island_wells;
+    for (const auto& shape : cell->on_layer(layers::nwell()))
+        if (shape.net == "VDD")
+            island_wells.push_back(shape.rect);
+    std::vector<const Item*> nmos_actives;
+    for (const auto& item : placed)
+        if (item.layer == layers::activ() && item.band >= 0 &&
+            bands_.at(static_cast<Band>(item.band))[item.column].kind == SlotKind::Device &&
+            bands_.at(static_cast<Band>(item.band))[item.column].nmos)
+            nmos_actives.push_back(&item);
+    for (const auto& item : placed) {
+        if (!(item.layer == layers::activ()))
+            continue;
+
+        // Take a contact's widened diffusion as its device's
+        const Item* owner = nullptr;
+        for (const Item* active : nmos_actives)
+            if (active == &item || (item.band < 0 && touching(active->rect, item.rect)))
+                owner = active;
+        if (!owner)
+            continue;
+        for (const auto& well : island_wells) {
+            Coord dx = std::max<Coord>({0, well.x0 - item.rect.x1, item.rect.x0 - well.x1});
+            Coord dy = std::max<Coord>({0, well.y0 - item.rect.y1, item.rect.y0 - well.y1});
+            if (dx * dx + dy * dy < rules::NW_d * rules::NW_d) {
+                const Slot& slot = bands_.at(static_cast<Band>(owner->band))[owner->column];
+                refuse("devices." + slot.device->name + ".width: the NMOS in " + column_text(owner->column) +
+                       " comes within NW.d of the island's NWell near " + point_text(item.rect.x0, item.rect.y0));
             }
         }
     }

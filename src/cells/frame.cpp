@@ -51,7 +51,9 @@ const std::map<std::string, Planner>& planners()
                  throw std::runtime_error(spec.path + ": cell: the tap is named " + row.tap_cell + " in " + row.path);
              return tap_plan();
          }},
-        {"pulse_generator", [](const Circuit&, const CellSpec&, const RowTemplate&) { return pulse_generator_plan(); }},
+        {"pulse_generator", [](const Circuit& circuit, const CellSpec& spec, const RowTemplate& row) {
+             return pulse_generator_plan(circuit, spec, row);
+         }},
         {"retention_flop/A", [](const Circuit& circuit, const CellSpec& spec, const RowTemplate&) {
              return retention_flop_plan(circuit, spec);
          }},

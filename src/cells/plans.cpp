@@ -1,8 +1,13 @@
 // Cell plans of each family
+#include <algorithm>
+#include <initializer_list>
 #include <stdexcept>
+#include <string>
+#include <vector>
 
 #include "cells/cells.hpp"
 #include "cells/plan.hpp"
+#include "rules/sg13g2_rules.hpp"
 
 namespace ilkeep::cells {
 
@@ -11,6 +16,46 @@ namespace {
 [[noreturn]] void refuse(const CellSpec& spec, const std::string& key, const std::string& message)
 {
     throw std::runtime_error(spec.path + ": " + key + ": " + message);
+}
+
+struct Widths {
+    const char* device;
+    double least;
+    double greatest;
+};
+
+std::vector<WidthRange> in_nm(std::initializer_list<Widths> table)
+{
+    std::vector<WidthRange> ranges;
+    for (const auto& entry : table)
+        ranges.push_back({entry.device, geometry::from_um(entry.least), geometry::from_um(entry.greatest)});
+    return ranges;
+}
+
+// Refuse a width outside the range of its plan, before the drawer meets it as a rule of some shape
+void check_widths(const Circuit& circuit, const CellSpec& spec, const std::vector<WidthRange>& ranges,
+                  const std::string& plan)
+{
+    for (const auto& device : circuit.devices) {
+        auto range = std::find_if(ranges.begin(), ranges.end(),
+                                  [&](const WidthRange& entry) { return entry.device == device.name; });
+        if (range == ranges.end())
+            throw std::logic_error("the " + plan + " plan has no width range for " + device.name);
+        if (device.width < range->least || device.width > range->greatest)
+            refuse(spec, "devices." + device.name + ".width",
+                   geometry::um_text(device.width) + " um lies outside " + geometry::um_text(range->least) + " to " +
+                       geometry::um_text(range->greatest) + " um, the widths that the " + plan + " plan fits");
+    }
+}
+
+// Widths that the inverter plan draws
+const std::vector<WidthRange>& inverter_widths()
+{
+    static const std::vector<WidthRange> table = in_nm({
+        {"MN", 0.15, 0.67},
+        {"MP", 0.15, 0.72},
+    });
+    return table;
 }
 
 }  // namespace
@@ -24,6 +69,7 @@ Plan inverter_plan(const Circuit& circuit, const CellSpec& spec)
             refuse(spec, "devices." + device->name + ".fingers", "the inverter plan draws one finger per device");
     if (nmos.length != pmos.length)
         refuse(spec, "devices.MP.length", "MN and MP share one gate, so their lengths must match");
+    check_widths(circuit, spec, inverter_widths(), "inverter");
 
     Plan plan;
     plan.lower = "VSS MN Y";
@@ -44,9 +90,39 @@ Plan tap_plan()
     return plan;
 }
 
-// Place the chain's inverters apart, so that each output reaches the next gate across a supply line only
-Plan pulse_generator_plan()
+namespace {
+
+// Widths that the pulse generator plan draws, MON and MOP in two fingers. N1 runs between the VSS strap of MC1N and
+// MC2N and the CLK landing, which holds those two at 0.345 um.
+const std::vector<WidthRange>& pulse_generator_widths()
 {
+    static const std::vector<WidthRange> table = in_nm({
+        {"MC1N", 0.15, 0.345}, {"MC1P", 0.15, 0.72},
+        {"MC2N", 0.15, 0.345}, {"MC2P", 0.15, 0.72},
+        {"MC3N", 0.15, 0.67},  {"MC3P", 0.15, 0.72},
+        {"MC4N", 0.15, 0.67},  {"MC4P", 0.15, 0.72},
+        {"MC5N", 0.15, 0.67},  {"MC5P", 0.15, 0.72},
+        {"MNC", 0.15, 0.67},   {"MND", 0.15, 0.67},
+        {"MPC", 0.15, 0.72},   {"MPD", 0.15, 0.72},
+        {"MON", 0.30, 1.34},   {"MOP", 0.30, 1.44},
+    });
+    return table;
+}
+
+}  // namespace
+
+// Place the chain's inverters apart, so that each output reaches the next gate across a supply line only
+Plan pulse_generator_plan(const Circuit& circuit, const CellSpec& spec, const RowTemplate& row)
+{
+    for (const auto& device : circuit.devices) {
+        bool output = device.name == "MON" || device.name == "MOP";
+        if (device.fingers != (output ? 2 : 1))
+            refuse(spec, "devices." + device.name + ".fingers",
+                   output ? "the pulse generator plan draws the output inverter in two fingers"
+                          : "the pulse generator plan draws one finger per device of the chain and the NAND");
+    }
+    check_widths(circuit, spec, pulse_generator_widths(), "pulse generator");
+
     Plan plan;
     plan.lower = "N1 MC1N VSS MC2N N2 | VSS MC3N N3 | VSS MC4N N4 | VSS MC5N DLY | VSS MND ~X MNC PLN | "
                  "VSS MON PL MON VSS";
@@ -57,9 +133,17 @@ Plan pulse_generator_plan()
     plan.contact("CLK", 0, 1.26).contact("CLK", 6, 1.26);
     plan.wire2("CLK", 1.26, gate(0), gate(6));
     const char* chain[] = {"N1", "N2", "N3", "N4"};
+    const char* driven[] = {"MC2N", "MC3N", "MC4N", "MC5N"};
     for (int stage = 0; stage < 4; ++stage) {
-        plan.contact(chain[stage], stage + 1, 0.86);
-        plan.wire1(chain[stage], 0.86, line(stage == 0 ? 0 : stage + 1, stage == 0 ? 1 : -1), gate(stage + 1));
+        // Hold the wire M1.b above the VSS strap that it crosses, which tops out Cnt.c below the driven NMOS.
+        // N1 also crosses MC1N, which shares that strap.
+        Coord width = circuit.device(driven[stage]).width;
+        if (stage == 0)
+            width = std::max(width, circuit.device("MC1N").width);
+        Coord above = row.nmos_bottom + width - rules::Cnt_c + rules::M1_c1 + rules::M1_b + rules::M1_a / 2;
+        double y = std::max(geometry::from_um(0.86), above) / 1000.0;
+        plan.contact(chain[stage], stage + 1, y);
+        plan.wire1(chain[stage], y, line(stage == 0 ? 0 : stage + 1, stage == 0 ? 1 : -1), gate(stage + 1));
     }
 
     // Take DLY above the NAND's NMOS, which is wider than the chain's
@@ -78,6 +162,37 @@ Plan pulse_generator_plan()
     return plan;
 }
 
+namespace {
+
+// Widths that the variant A flop plan draws. MLP1 and MLP2 grow down from the top of the island, and Gat.b to the
+// RETN bar holds them at 0.15 um. MLN1 and MLN2 grow down towards the gate contacts of S and SB, and the pass and
+// retention devices on both sides of them towards the island's NWell, from which they keep NW.d at 0.56 um.
+const std::vector<WidthRange>& retention_flop_widths()
+{
+    static const std::vector<WidthRange> table = in_nm({
+        {"MSEN", 0.15, 0.67},   {"MSEP", 0.15, 0.72},
+        {"MDN1", 0.15, 0.67},   {"MDP1", 0.15, 0.72},
+        {"MDN2", 0.15, 0.67},   {"MDP2", 0.15, 0.72},
+        {"MSIN1", 0.15, 0.67},  {"MSIP1", 0.15, 0.72},
+        {"MSIN2", 0.15, 0.67},  {"MSIP2", 0.15, 0.72},
+        {"MDPN", 0.15, 0.67},   {"MDPP", 0.15, 0.72},
+        {"MQN", 0.15, 0.67},    {"MQP", 0.15, 0.72},
+        {"MPASS1", 0.15, 0.56}, {"MP1", 0.15, 0.56},
+        {"MPASS2", 0.15, 0.56}, {"MP2", 0.15, 0.56},
+        {"MLN1", 0.15, 0.32},   {"MLP1", 0.15, 0.15},
+        {"MLN2", 0.15, 0.32},   {"MLP2", 0.15, 0.15},
+        {"MP3", 0.15, 0.67},    {"MR1", 0.15, 0.67},
+        {"MR2", 0.15, 0.67},    {"MPLBN", 0.15, 0.67},
+        {"MPLBP", 0.15, 0.72},  {"MFN", 0.15, 0.67},
+        {"MFP", 0.15, 0.72},    {"MT2N", 0.15, 0.67},
+        {"MT2P", 0.15, 0.72},   {"MSQN", 0.15, 0.67},
+        {"MSQP", 0.15, 0.72},
+    });
+    return table;
+}
+
+}  // namespace
+
 // Lay the flop out in three zones, with the latch's NMOS over the strip cut and its PMOS in the island below
 Plan retention_flop_plan(const Circuit& circuit, const CellSpec& spec)
 {
@@ -87,6 +202,17 @@ Plan retention_flop_plan(const Circuit& circuit, const CellSpec& spec)
     for (const auto& device : circuit.devices)
         if (device.fingers != 1)
             refuse(spec, "devices." + device.name + ".fingers", "the flop plan draws one finger per device");
+    check_widths(circuit, spec, retention_flop_widths(), "variant A flop");
+
+    // Refuse both latch NMOS wider than a contact, because the pitch at Cnt.f then brings the VSS landing between
+    // them within M1.b of S
+    const Device& left = circuit.device("MLN2");
+    const Device& right = circuit.device("MLN1");
+    Coord contact = rules::Cnt_a + 2 * rules::Cnt_c;
+    if (left.width > contact && right.width > contact)
+        refuse(spec, "devices.MLN2.width",
+               geometry::um_text(left.width) + " um and MLN1's " + geometry::um_text(right.width) + " um both lie above " +
+                   geometry::um_text(contact) + " um, which the variant A flop plan fits for only one of the two");
 
     // Columns, left to right
     enum {
@@ -163,6 +289,20 @@ Plan retention_flop_plan(const Circuit& circuit, const CellSpec& spec)
     plan.contact("X", sq_inverter, 1.26).wire1("X", 1.26, line(sq_inverter, -1), gate(sq_inverter));
     plan.pin("SQ", 0.84, line(right_tie, -1));
     return plan;
+}
+
+const std::vector<WidthRange>& plan_widths(const std::string& family, const std::string& variant)
+{
+    static const std::vector<WidthRange> none;
+    if (family == "inverter" && variant.empty())
+        return inverter_widths();
+    if (family == "pulse_generator" && variant.empty())
+        return pulse_generator_widths();
+    if (family == "retention_flop" && variant == "A")
+        return retention_flop_widths();
+    if (family == "tap" && variant.empty())
+        return none;
+    throw std::logic_error("family " + family + (variant.empty() ? "" : " variant " + variant) + " has no plan");
 }
 
 }  // namespace ilkeep::cells

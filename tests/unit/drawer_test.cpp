@@ -3,6 +3,7 @@
 #include <iostream>
 #include <limits>
 #include <memory>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -323,6 +324,24 @@ TEST(Drawer, StripPieceWithoutTieBesideAnIslandIsRefused)
     EXPECT_TRUE(names_all(message, {"test_island", "strip piece", "VVDD tie"}));
 }
 
+TEST(Drawer, NmosPastTheIslandCornerWithinNwDIsRefused)
+{
+    RowTemplate row = real_row();
+    CellSpec spec = read_spec(source_path("specs/ilkeep_rsdpffa_1.toml"));
+    Circuit circuit = build_circuit(spec);
+    Plan plan = retention_flop_plan(circuit, spec);
+    ASSERT_EQ(circuit.device("MPASS2").width, 560);
+    EXPECT_NO_THROW(draw_plan(circuit, plan, row));
+
+    // Widen the pass device beside the island by one grid step, past the plan's own range
+    for (auto& device : circuit.devices)
+        if (device.name == "MPASS2")
+            device.width += rules::grid_nm;
+    std::string message = runtime_error_of([&] { draw_plan(circuit, plan, row); });
+    std::cout << "refused: " << message << "\n";
+    EXPECT_TRUE(names_all(message, {"devices.MPASS2.width", "NW.d", "island's NWell"}));
+}
+
 TEST(Drawer, PmosOnVvddInTheIslandIsRefused)
 {
     Circuit circuit = island_circuit();
@@ -465,6 +484,140 @@ TEST(Drawer, UncontactedStepLeavesTheWiderActiveActCPastItsGate)
         plan.pitch(1, (left_gate.x1 - left_gate.x0 + rules::Gat_d + rules::Act_c - 5) / 1000.0);
         std::string message = runtime_error_of([&] { draw_plan(circuit, plan, real_row()); });
         EXPECT_TRUE(names_all(message, {"column 1", "Act.c"})) << message;
+    }
+}
+
+// A device narrower than a contact beside a wider one in the other band of its column, on one net
+
+// Contacts of one band, left to right
+std::vector<Rect> band_contacts(const geometry::Cell& cell, Coord y0, Coord y1)
+{
+    return between_heights(rects_of(cell, layers::contact()), y0, y1);
+}
+
+// Metal1 of a net that covers every given contact
+bool one_strap_covers(const geometry::Cell& cell, const std::string& net, const std::vector<Rect>& contacts)
+{
+    for (const auto& metal : rects_of(cell, layers::metal1(), net)) {
+        bool all = true;
+        for (const auto& contact : contacts)
+            all = all && metal.contains(contact);
+        if (all)
+            return true;
+    }
+    return false;
+}
+
+TEST(Drawer, EndContactsOfOneNetAlignAcrossTheBands)
+{
+    RowTemplate row = real_row();
+    Coord narrow = contact_width - 100;
+    Coord far = rules::Gat_d + rules::Cnt_c;
+    for (bool narrow_lower : {true, false}) {
+        for (int side : {-1, +1}) {
+            Coord lower_width = narrow_lower ? narrow : 480;
+            Coord upper_width = narrow_lower ? 720 : narrow;
+            Circuit circuit = circuit_of("test_align", {nmos("MN", "Y", "A", "VSS", lower_width),
+                                                        pmos("MP", "Y", "A", "VVDD", "VVDD", upper_width)});
+            Plan plan = narrow_plan();
+            if (side > 0) {
+                plan.lower = "Y MN VSS";
+                plan.upper = "Y MP VVDD";
+            }
+            plan.wire1("Y", 1.26, line(side > 0 ? 0 : 1), line(side > 0 ? 0 : 1));
+            auto cell = draw_plan(circuit, plan, row);
+            Rect gate = gates_of(*cell, "A").front();
+
+            // Take the contact of Y in each band, on the side of the gate where Y lies
+            auto lower = band_contacts(*cell, row.nmos_bottom, row.nmos_top_max);
+            auto upper = band_contacts(*cell, row.pmos_bottom_min, row.pmos_top);
+            auto on_side = [&](const std::vector<Rect>& contacts) {
+                std::vector<Rect> found;
+                for (const auto& contact : contacts)
+                    if (side < 0 ? contact.x0 >= gate.x1 : contact.x1 <= gate.x0)
+                        found.push_back(contact);
+                return found;
+            };
+            auto lower_y = on_side(lower);
+            auto upper_y = on_side(upper);
+            ASSERT_FALSE(lower_y.empty());
+            ASSERT_FALSE(upper_y.empty());
+            Coord distance = side < 0 ? lower_y.front().x0 - gate.x1 : gate.x0 - lower_y.front().x1;
+            std::cout << (narrow_lower ? "narrow NMOS" : "narrow PMOS") << ", Y on the " << (side < 0 ? "right" : "left")
+                      << ": contacts at " << lower_y.front().x0 << " and " << upper_y.front().x0 << " nm, " << distance
+                      << " nm from the gate\n";
+            for (const auto& contact : upper_y)
+                EXPECT_EQ(contact.x0, lower_y.front().x0);
+            EXPECT_EQ(distance, far);
+            std::vector<Rect> both = lower_y;
+            both.insert(both.end(), upper_y.begin(), upper_y.end());
+            EXPECT_TRUE(one_strap_covers(*cell, "Y", both));
+
+            // Hold the wider device's moved contact Cnt.c inside its active
+            Coord wide_y0 = narrow_lower ? row.pmos_top - upper_width : row.nmos_bottom;
+            Coord wide_y1 = narrow_lower ? row.pmos_top : row.nmos_bottom + lower_width;
+            const Rect& moved = narrow_lower ? upper_y.front() : lower_y.front();
+            bool enclosed = false;
+            for (const auto& active : rects_of(*cell, layers::activ()))
+                if (active.y0 == wide_y0 && active.y1 == wide_y1)
+                    enclosed = side < 0 ? active.x1 - moved.x1 == rules::Cnt_c : moved.x0 - active.x0 == rules::Cnt_c;
+            EXPECT_TRUE(enclosed);
+        }
+    }
+}
+
+TEST(Drawer, SharedContactsOfOneNetAlignAcrossTheBands)
+{
+    RowTemplate row = real_row();
+    Coord narrow = contact_width - 100;
+    for (bool narrow_left_below : {true, false}) {
+        Coord left_lower = narrow_left_below ? narrow : 480;
+        Coord right_lower = narrow_left_below ? 480 : narrow;
+        Coord left_upper = narrow_left_below ? 720 : narrow;
+        Coord right_upper = narrow_left_below ? narrow : 720;
+        Circuit circuit = circuit_of("test_align", {nmos("MN1", "Y", "A", "VSS", left_lower),
+                                                    nmos("MN2", "Y", "B", "VSS", right_lower),
+                                                    pmos("MP1", "Y", "A", "VVDD", "VVDD", left_upper),
+                                                    pmos("MP2", "Y", "B", "VVDD", "VVDD", right_upper)});
+        Plan plan;
+        plan.lower = "VSS MN1 Y MN2 VSS";
+        plan.upper = "VVDD MP1 Y MP2 VVDD";
+        plan.contact("A", 0, 1.26).contact("B", 1, 1.26);
+        plan.wire1("Y", 1.68, line(1), line(1));
+        auto cell = draw_plan(circuit, plan, row);
+        Rect left_gate = gates_of(*cell, "A").front();
+        Rect right_gate = gates_of(*cell, "B").front();
+
+        // Each band's clearances fit in 0.03 um less, but one x needs the narrower devices' clearance on both sides
+        Coord far = rules::Gat_d + rules::Cnt_c;
+        auto inside = [&](const std::vector<Rect>& contacts) {
+            std::vector<Rect> found;
+            for (const auto& contact : contacts)
+                if (contact.x0 >= left_gate.x1 && contact.x1 <= right_gate.x0)
+                    found.push_back(contact);
+            return found;
+        };
+        auto lower = inside(band_contacts(*cell, row.nmos_bottom, row.nmos_top_max));
+        auto upper = inside(band_contacts(*cell, row.pmos_bottom_min, row.pmos_top));
+        ASSERT_FALSE(lower.empty());
+        ASSERT_FALSE(upper.empty());
+        Coord gap = right_gate.x0 - left_gate.x1;
+        std::cout << (narrow_left_below ? "narrow left NMOS" : "narrow left PMOS") << ": shared contacts at "
+                  << lower.front().x0 << " and " << upper.front().x0 << " nm, gates " << gap << " nm apart\n";
+        for (const auto& contact : upper)
+            EXPECT_EQ(contact.x0, lower.front().x0);
+        EXPECT_EQ(gap, 2 * far + rules::Cnt_a);
+        EXPECT_GE(lower.front().x0 - left_gate.x1, far);
+        EXPECT_GE(right_gate.x0 - lower.front().x1, far);
+        std::vector<Rect> both = lower;
+        both.insert(both.end(), upper.begin(), upper.end());
+        EXPECT_TRUE(one_strap_covers(*cell, "Y", both));
+
+        // Refuse a plan pitch below the one that both bands' clearances need
+        plan.pitch(1, (130 + 2 * far + rules::Cnt_a - rules::grid_nm) / 1000.0);
+        std::string message = runtime_error_of([&] { draw_plan(circuit, plan, row); });
+        std::cout << "refused: " << message << "\n";
+        EXPECT_TRUE(names_all(message, {"test_align", "column 1", "pitch", "shared contacts of Y"}));
     }
 }
 
@@ -620,12 +773,49 @@ TEST(Drawer, LineAnchorWithoutSideTakesTheSharedDiffusion)
                               rect.y1 == 1000 + rules::M1_a / 2);
     EXPECT_TRUE(reaches);
 
-    // Ends only, without a shared diffusion
+    // Draw ends only, without a shared diffusion, where the narrow PMOS's end contact sets both bands' x
     Circuit ends = circuit_of("test_line", {nmos("MN1", "Y", "A", "VSS"), pmos("MP1", "Y", "A", "VVDD", "VVDD", 200)});
     plan.lower = "VSS MN1 Y";
     plan.upper = "VVDD MP1 Y";
     plan.gate_contacts.pop_back();
-    std::string message = runtime_error_of([&] { draw_plan(ends, plan, row); });
+    auto aligned = draw_plan(ends, plan, row);
+    Coord gate_right = gates_of(*aligned, "A").front().x1;
+    std::set<Coord> end_x;
+    for (const auto& contact : rects_of(*aligned, layers::contact()))
+        if (contact.x0 > gate_right)
+            end_x.insert(contact.centre().x);
+    std::cout << "end contacts right of the gate at " << end_x.size() << " x positions\n";
+    EXPECT_EQ(end_x.size(), 1u);
+}
+
+TEST(Drawer, LineAnchorWithoutSideIsRefusedBetweenEndsOnBothSides)
+{
+    RowTemplate row = real_row();
+    Circuit circuit = circuit_of("test_line", {nmos("MN1", "Y", "A", "VSS"), pmos("MP1", "Y", "B", "VVDD", "VVDD")});
+    Plan plan;
+    plan.lower = "VSS MN1 Y | .";
+    plan.upper = ". | Y MP1 VVDD";
+    plan.contact("A", 0, 1.26).contact("B", 1, 1.26);
+    plan.wire1("Y", 1.00, line(1, -1), line(1, +1));
+    auto cell = draw_plan(circuit, plan, row);
+
+    // Take the NMOS contact right of A and the PMOS contact left of B, both of Y
+    Coord a_right = gates_of(*cell, "A").front().x1;
+    Coord b_left = gates_of(*cell, "B").front().x0;
+    std::vector<Coord> ends;
+    for (const auto& contact : rects_of(*cell, layers::contact())) {
+        bool lower = contact.y1 <= row.nmos_top_max && contact.x0 >= a_right;
+        bool upper = contact.y0 >= row.pmos_bottom_min && contact.x1 <= b_left;
+        if (lower || upper)
+            ends.push_back(contact.x0);
+    }
+    std::sort(ends.begin(), ends.end());
+    ends.erase(std::unique(ends.begin(), ends.end()), ends.end());
+    std::cout << "ends on both sides of line 1: " << ends.size() << " places\n";
+    EXPECT_EQ(ends.size(), 2u);
+
+    plan.metal1.back().from = line(1);
+    std::string message = runtime_error_of([&] { draw_plan(circuit, plan, row); });
     std::cout << "refused: " << message << "\n";
     EXPECT_TRUE(names_all(message, {"test_line", "line 1", "Y", "needs a side"}));
 }
