@@ -47,7 +47,7 @@ SEQUENTIAL := ilkeep_rsdpffa_1 ilkeep_rsdpffb_1
 CHARACTERISED = $$(for cell in $(filter-out $(SEQUENTIAL),$(CELLS)); do if [ -f $(BUILD)/gds/$$cell.gds ]; then echo $$cell; fi; done)
 
 characterise: extract
-	$(TIMED) characterise python3 -m char --build $(BUILD) $(CHARACTERISED)
+	$(TIMED) characterise python3 -m char --build $(BUILD) --workers $(JOBS) $(CHARACTERISED)
 
 # Configure a fresh generator folder, because a copied one rebuilds the sources it was made from, and
 # build the generator alone. Copy the rebuilt views before extracting, because extraction compares each

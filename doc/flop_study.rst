@@ -502,6 +502,29 @@ The circuit fault of the latch supply keeps the latch PMOS bodies in the VDD isl
 
 MSIP1 and MSIN1 share one gate column in the plan, and a split of that column leaves no room for two gate contacts between the neighbouring actives. The patch msip1_gate_n1 therefore gives each of them a column of its own, contacts N1 and runs it to MSIP1's gate on Metal2, so the faulty cell is 23.04 um wide instead of 22.08 um. No device changes size.
 
+Fault draw
+^^^^^^^^^^
+
+Before the benches judged SQ and the supply current, a draw of twelve single-device mutants of each flop's CDL, with seed 20261222, was run through ``signoff run signoff/ilkeep.toml --only spec`` on the schematics. Its record gives the totals and the one real survivor below, but not the device of every mutant, so the next draw can be compared with it by count and by kind. The draw has not been run again on the present benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Mutants
+     - Caught
+     - Survivors
+   * - A
+     - 12
+     - 6
+     - 6
+   * - B
+     - 12
+     - 7
+     - 5
+
+Of the eleven survivors, three swap a device's drain and source, which changes nothing in a symmetric MOSFET, and seven halve a width that has margin. The eleventh, MSIP1 of variant A gated by N1 instead of SI, is a real fault, since the scan pull-up then follows the stored state and fights the pull-down. With SI held at 1, 1, 0, 0 in a shift it drew 133 uA against 55 uA at tt and 95 against 51 uA at slow_hot, and no row measured the powered supply current. It is now the fault msip1_gate_n1, which compare_a_idle catches. Two mutants of variant B on the SQ path passed retention_b and failed only in the chain bench, because the retention bench then judged Q alone. It now judges SQ as well.
+
 Pulse generator
 ---------------
 

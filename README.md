@@ -41,7 +41,7 @@ You need the tools below. `make` installs the system and Python packages that ar
 | KLayout, Magic, Netgen, ngspice | run by the sign-off |
 | IHP SG13G2 under `$PDK_ROOT` | rules, layers and device models |
 
-Set `PDK_ROOT` to the folder that holds `ihp-sg13g2` before you run `make`. The build stops with an error when the kit is not there.
+Set `PDK_ROOT` to the folder that holds `ihp-sg13g2` before you run `make`. When `PDK_ROOT` is unset, the install stage stops with "PDK_ROOT is not set", and when it names a folder without the kit, the message gives the path `$PDK_ROOT/ihp-sg13g2` that it checked.
 
 Two commands cover normal use:
 
@@ -50,17 +50,21 @@ make          # install what is missing, build the generator, draw, extract and 
 make check    # run the unit tests, the Python tests and the sign-off
 ```
 
+`make` makes the Python environment `.venv` in the checkout, which holds pytest, gdstk and the klayout module, so you run a Python test with `.venv/bin/python -m pytest tests/python/test_views.py`. `JOBS` sets the parallel compile jobs of the generator and the characteriser's ngspice workers, and is the machine's core count unless you give it, as in `make JOBS=2`. In the run of `.ci/run` on a clean clone of commit d57bc35 on 8 cores, `make` took about 50 s and `make check` about 12 minutes, of which the Python tests took 241 s and the sign-off 429 s.
+
+`make check` ends with the sign-off's summary. A cell of the release that has no layout yet stands in it as open items, each line ending with the reason from `signoff/pending` in brackets, such as `error ilkeep_buf_2/tt/run: ... [open: not drawn yet, ...]`, and the run ends in `SIGNOFF OPEN`. The sign-off prints the first of these items for each check and writes every item, with its figures, to `build/signoff/ilkeep/report.json`.
+
 `make layouts` configures a fresh generator build, draws every cell and copies the rebuilt views over the committed ones, and `make cells` then extracts every drawn cell, without characterisation. With `ONLY="CELL ..."`, `make cells` still draws every cell, which takes under a second, but extracts only the named ones, as the build of each fault does for the cells that its patch touches. Extraction compares each layout with its committed schematic and stops on a mismatch. `make views` copies the rebuilt LEF, CDL, Verilog and datasheet views over the committed ones after a change to a spec or the generator. `make libs` characterises every drawn cell but the flops, copies the rebuilt Liberty over the committed files in `lib/`, and then does what `make views` does, so that the Verilog delays and datasheets follow the new Liberty.
 
 ## Generator
 
-The generator is the command `build/cmake/ilkeep`, which `make` builds.
+The generator is `build/cmake/ilkeep`, which `make` builds. From the project's root, this command writes the inverter's and the tap's views into a folder `views` of their own:
 
 ```
-ilkeep --template template/ilkeep_7t.toml --out build specs/ilkeep_inv_1.toml specs/ilkeep_tap.toml
+build/cmake/ilkeep --template template/ilkeep_7t.toml --out views specs/ilkeep_inv_1.toml specs/ilkeep_tap.toml
 ```
 
-It writes the views of every spec under the output folder, as below. A family without a layout plan gets no GDS or LEF.
+Keep your own runs out of `build/`, because the sign-off reads the views that `make` writes there. The generator writes the views of every spec under the output folder, as below. A family without a layout plan gets no GDS or LEF.
 
 | Folder | View |
 |---|---|
@@ -69,18 +73,50 @@ It writes the views of every spec under the output folder, as below. A family wi
 | `cdl/CELL.cdl` | schematic |
 | `verilog/CELL.v` | model, to which the draw stage of `make` adds the specify delays of the committed Liberty |
 
-A run writes all of its views or none. Each view is written under a temporary name in its folder and renamed only when every view has been written, so a refused spec, a full disk or a folder that cannot be made leaves the earlier views as they were. The exit code is 0 on success, 1 when an input is refused or a file cannot be written, and 2 on a wrong command line. Every refusal names the file and the key.
+| Option | Meaning |
+|---|---|
+| `--template FILE` | the row template, given once |
+| `--out FOLDER` | the output folder, given once, made with its parents when missing |
+| `--help` | print the options and exit 0 |
+| `--` | take every later argument as a spec |
 
-A spec gives the cell name, the family and the size of each device of the family's circuit. Cell names start with a letter and hold letters, digits and underscores. Each device has a `width` in um on the 5 nm grid, a `length` of at least Gat.a, and a whole number of `fingers`, each at least Act.a wide.
+An option's value may also follow an equals sign, as in `--out=views`. Only regular files are read as specs and templates, so a FIFO or a device is refused at once. The exit code is 0 on success, 1 when an input is refused or a view cannot be written, and 2 on a wrong command line, whose message says which option is missing, unknown or given twice. Every refusal of an input names the file and the key.
+
+### All or nothing
+
+A run writes all of its views or none. It first builds every view in memory, so a refused spec or template stops it before any file is made. It then writes each view under a hidden temporary name in its folder. Once all are written, it keeps a hard link to each earlier view under a second hidden name and renames the temporary file over the view, one view after another. When every view is in place, it removes the kept links and prints "built CELL from SPEC" for each cell.
+
+While it writes, the generator holds SIGINT, SIGTERM and SIGHUP. It looks for a held signal after each file and each rename. When one has arrived, or when a write, a link or a rename fails (a full disk, a read-only folder, an immutable view), it renames each kept link back over its view, removes every new view that had no earlier one, every temporary file and every folder that it made, and stops. A signal then ends the run with the signal's own status, 130 for SIGINT, after the message "stopped by SIGINT while writing views; every earlier view is as it was". A signal that arrives while the kept links are removed finds every new view in place and ends the run the same way. Nothing can undo a SIGKILL, which may leave hidden files beside the views.
+
+### Specs
+
+A spec gives the cell name, the family and the size of each device of the family's circuit. A cell name starts with a letter and holds letters, digits and underscores, and it is at most 32 characters long, the GDSII format's limit for a structure name. It may not be a Verilog or SystemVerilog keyword, the template's site name, the site's LEF name (`ilkeep_7t_site`) or, for a family other than tap, the template's tap name. Each device has a `width` in um on the 5 nm grid, a `length` of at least Gat.a, both at most 100 um, and a whole number of `fingers`, each at least Act.a wide.
 
 | Family | Variant | Options | Devices |
 |---|---|---|---|
 | inverter | none | none | MN, MP |
-| tap | none | none | none; the cell must have the name that the template gives the tap |
+| tap | none | none | none |
 | pulse_generator | none | none | MC1N to MC5N and MC1P to MC5P (delay chain), MNC, MND, MPC, MPD (NAND2), MON, MOP (output inverter) |
 | retention_flop | A or B | `scan` and `clear`, each 0 or 1 | those of `specs/ilkeep_rsdpffa_1.toml` that the variant and options keep |
 
-A key that the family does not use is refused, and so is a second spec of the same cell in one run. The output drive option is refused until a family draws more than one drive.
+Every family refuses a key that it does not use, a device that its circuit lacks and a second spec of the same cell in one run. Each family's plan refuses what it cannot draw, as below, naming the device's or the option's key.
+
+| Family | The plan also refuses |
+|---|---|
+| inverter | more than one finger, and MN and MP of different lengths |
+| tap | a cell name other than the template's tap name |
+| pulse_generator | MON and MOP with other than two fingers, and the other devices with more than one |
+| retention_flop | variant A with `scan` or `clear` at 0, more than one finger, and any cell of variant B, which gets its schematic and model only |
+
+A spec that sizes a device which its options leave out is refused naming the option, so a copy of `specs/ilkeep_rsdpffa_1.toml` with `scan = 0` is refused at `options.scan`. The output drive option is refused until a family draws more than one drive. A width that a plan cannot draw is refused with the device's key and the range that the plan fits. Each plan draws every NMOS from 0.15 to 0.67 um and every PMOS from 0.15 to 0.72 um per finger, the heights of the template's bands, except for the devices below. `doc/cell_plans.rst` lists every range.
+
+| Family | Devices | Widths (um) |
+|---|---|---|
+| pulse_generator | MC1N, MC2N | 0.15 to 0.345 |
+| pulse_generator | MON, MOP (two fingers) | 0.30 to 1.34, 0.30 to 1.44 |
+| retention_flop A | MPASS1, MP1, MPASS2, MP2 | 0.15 to 0.56 |
+| retention_flop A | MLN1, MLN2 | 0.15 to 0.32, and only one of them above 0.30 |
+| retention_flop A | MLP1, MLP2 | 0.15 |
 
 Every layout is drawn from a plan of its family by one drawer, which places the devices in columns at the pitches that the rules give and wires them as the plan says. The drawer checks every plan against the circuit before it draws, and refuses a plan that breaks a rule, naming the cell and the column or net. `doc/cell_plans.rst` describes plans and what the drawer checks.
 
@@ -136,4 +172,4 @@ Each fault's build also configures the generator, builds it alone (about 25 CPU 
 
 ## Rules and template
 
-`src/rules/sg13g2_rules.hpp` is generated by `tools/extract_rules.py` from the kit's KLayout rule values and layer table, with each constant named after its rule. Run the script again when the kit changes. The template gives each value with the rule that fixes it, and the generator refuses a template or spec that breaks a rule, naming the file and key. The library is drawn on this one template, so the generator also refuses a template whose track count, layers or nets differ from what it draws. The band of the always-on islands follows from the NWell strips of the rows above and below, which are mirrored about the shared rails, so the generator also refuses a typed band that differs from the one that those strips and NW.b1 give.
+`src/rules/sg13g2_rules.hpp` is generated by `tools/extract_rules.py` from the kit's KLayout rule values and layer table, with each constant named after its rule. Run the script again when the kit changes. The template gives each value with the rule that fixes it, and the generator refuses a template or spec that breaks a rule, naming the file and key. The library is drawn on this one template, so the generator also refuses a template whose track count, layers or nets differ from what it draws. It refuses rails narrower than M1.a, a rail or VDD line whose edges would leave the 5 nm grid, side margins below those that each reason in the template's `devices` group gives, and Metal2 tracks that do not lie at the same places in a cell and in its mirror image (the pitch must divide the site width, and the offset must be half the pitch). The band of the always-on islands follows from the NWell strips of the rows above and below, which are mirrored about the shared rails, so the generator also refuses a typed band that differs from the one that those strips and NW.b1 give.
