@@ -74,7 +74,7 @@ libs: characterise
 	$(MAKE) views
 
 unit-tests: generator
-	$(TIMED) unit-tests bash -c 'cd $(GENERATOR_BUILD) && ctest --output-on-failure'
+	$(TIMED) unit-tests bash -c 'cd $(GENERATOR_BUILD) && ctest -j $(JOBS) --output-on-failure'
 
 python-tests: characterise
 	$(TIMED) python-tests env ILKEEP_BIN=$(ILKEEP) $(PYTHON_ENV)/bin/python -m pytest -q tests/python
