@@ -65,6 +65,15 @@ def test_refused_spec_leaves_views_alone(run_generator, earlier_views, case, key
     check_left_alone(out, before)
 
 
+def test_inverter_named_like_the_tap_is_refused_without_the_tap_beside_it(run_generator, earlier_views):
+    out, before = earlier_views
+    spec = SPEC_CASES / "cell_tap_inverter.toml"
+    result = run_generator(out, specs=[INVERTER, spec])
+    assert result.returncode == 1, f"exit {result.returncode}"
+    assert f"{spec}: cell: 'ilkeep_tap' is the tap's name" in result.stderr
+    check_left_alone(out, before)
+
+
 # Templates
 
 TEMPLATES_REFUSED = [
