@@ -26,14 +26,14 @@ void print_help()
               << "  --out FOLDER      folder that receives gds/, lef/, cdl/ and verilog/, made if missing\n"
               << "  --help            print this help and exit\n"
               << "  --                take every later argument as a spec\n\n"
-              << "Exit 0 when every view is written, 1 when an input is refused or a view cannot be written,\n"
-              << "and 2 on a wrong command line.\n";
+              << "Exit 0 when every view is written, and 1 when an option or an input is refused or a view cannot\n"
+              << "be written.\n";
 }
 
 int usage_error(const std::string& message)
 {
-    std::cerr << "ilkeep: " << message << "\n" << usage_line << "\n";
-    return 2;
+    std::cerr << "ilkeep: error: " << message << "\n" << usage_line << "\n";
+    return 1;
 }
 
 struct Options {

@@ -157,8 +157,8 @@ def test_wrong_command_line_says_what_is_wrong(generator, tmp_path, name, argume
     replaced = {"TEMPLATE": str(TEMPLATE), "SPEC": str(INVERTER), "A": str(tmp_path / "a"), "B": str(tmp_path / "b")}
     message = message.replace("(A and B)", f"({replaced['A']} and {replaced['B']})")
     result = run_logged([str(generator)] + [replaced.get(argument, argument) for argument in arguments])
-    assert result.returncode == 2
-    assert f"ilkeep: {message}" in result.stderr
+    assert result.returncode == 1
+    assert f"ilkeep: error: {message}" in result.stderr
     assert "usage: ilkeep" in result.stderr
     assert list(tmp_path.iterdir()) == []
 

@@ -80,7 +80,7 @@ Keep your own runs out of `build/`, because the sign-off reads the views that `m
 | `--help` | print the options and exit 0 |
 | `--` | take every later argument as a spec |
 
-An option's value may also follow an equals sign, as in `--out=views`. Only regular files are read as specs and templates, so a FIFO or a device is refused at once. The exit code is 0 on success, 1 when an input is refused or a view cannot be written, and 2 on a wrong command line, whose message says which option is missing, unknown or given twice. Every refusal of an input names the file and the key.
+An option's value may also follow an equals sign, as in `--out=views`. Only regular files are read as specs and templates, so a FIFO or a device is refused at once. The exit code is 0 on success, and 1 when an option or an input is refused or a view cannot be written. A refused command line is named in the message, such as "--out given twice", with the usage line below it, and every refusal of an input names the file and the key.
 
 ### All or nothing
 
