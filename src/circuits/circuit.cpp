@@ -15,11 +15,11 @@ namespace ilkeep {
 namespace {
 
 const char* nmos_model = "sg13_lv_nmos";
+const char* pmos_model = "sg13_lv_pmos";
 
 // Greatest width or length of a device, far beyond any standard cell's, so that no drawn coordinate leaves the
 // GDS range
 constexpr Coord largest_device_size = 100000;
-const char* pmos_model = "sg13_lv_pmos";
 
 struct FamilyDevice {
     std::string name;
@@ -317,6 +317,7 @@ Circuit build_circuit(const CellSpec& spec)
     std::set<std::string> known;
     for (const auto& device : parts.devices)
         known.insert(device.name);
+
     // Name the option that leaves out a device that the spec sizes
     for (const auto& option : family.switches) {
         if (spec.options.at(option) != 0)
