@@ -87,7 +87,6 @@ struct Entry {
     fs::path path;
     fs::path temporary;
     fs::path backup;
-    bool written = false;
     bool backed_up = false;
     bool replaced = false;
 };
@@ -240,7 +239,6 @@ void write_views(const std::vector<View>& views)
             transaction.make_folder(view.path.parent_path());
             Entry& entry = transaction.add(view.path);
             write_file(entry.temporary, view.bytes);
-            entry.written = true;
             stop_if_signalled();
         }
 

@@ -36,6 +36,15 @@ def files_under(folder: Path) -> list[Path]:
     return sorted(path for path in folder.rglob("*") if path.is_file())
 
 
+def contents(folder: Path) -> dict[str, bytes]:
+    """Every file under a folder, by its path inside the folder."""
+    return {str(path.relative_to(folder)): path.read_bytes() for path in files_under(folder)}
+
+
+def generator_command(generator: Path, out: Path, specs: list[Path]) -> list[str]:
+    return [str(generator), "--template", str(TEMPLATE), "--out", str(out)] + [str(spec) for spec in specs]
+
+
 @pytest.fixture(scope="session")
 def generator() -> Path:
     binary = Path(os.environ.get("ILKEEP_BIN", REPO / "build" / "cmake" / "ilkeep")).resolve()

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import REPO, TEMPLATE, files_under
+from conftest import REPO, contents, generator_command
 
 TAP = REPO / "specs" / "ilkeep_tap.toml"
 INVERTER = REPO / "specs" / "ilkeep_inv_1.toml"
@@ -18,12 +18,6 @@ CALL = re.compile(r"^(?:\d+ +)?(\w+)\((.*)\) += (-?\d+)")
 QUOTED = re.compile(r'"([^"]*)"')
 
 
-def command(generator: Path, out: Path, specs: list[Path]) -> list[str]:
-    return [str(generator), "--template", str(TEMPLATE), "--out", str(out)] + [str(spec) for spec in specs]
-
-
-def contents(folder: Path) -> dict[str, bytes]:
-    return {str(path.relative_to(folder)): path.read_bytes() for path in files_under(folder)}
 
 
 def entries(folder: Path) -> list[str]:
@@ -40,7 +34,7 @@ def strace() -> str:
 def traced_calls(generator: Path, out: Path, specs: list[Path], log: Path) -> list[tuple[str, str, str]]:
     """Run the generator under strace and list its file calls as (call, first path, second path)."""
     run = [strace(), "-f", "-qq", "-o", str(log), "-e", "trace=openat,rename,linkat,unlink"]
-    result = subprocess.run(run + command(generator, out, specs), capture_output=True, text=True, check=False)
+    result = subprocess.run(run + generator_command(generator, out, specs), capture_output=True, text=True, check=False)
     print(f"traced run: exit {result.returncode}")
     assert result.returncode == 0, result.stderr
     calls = []
@@ -74,11 +68,11 @@ def old_and_new(generator, tmp_path):
     if not WIDER_INVERTER.is_file():
         pytest.fail(f"{WIDER_INVERTER} is missing")
     out = tmp_path / "views"
-    first = subprocess.run(command(generator, out, [INVERTER, TAP]), capture_output=True, text=True, check=False)
+    first = subprocess.run(generator_command(generator, out, [INVERTER, TAP]), capture_output=True, text=True, check=False)
     assert first.returncode == 0, first.stderr
     reference = tmp_path / "reference"
     shutil.copytree(out, reference)
-    second = subprocess.run(command(generator, reference, [WIDER_INVERTER, TAP]), capture_output=True, text=True,
+    second = subprocess.run(generator_command(generator, reference, [WIDER_INVERTER, TAP]), capture_output=True, text=True,
                             check=False)
     assert second.returncode == 0, second.stderr
     old, new = contents(out), contents(reference)
@@ -129,7 +123,7 @@ def test_stop_leaves_every_old_or_every_new_view(generator, old_and_new, tmp_pat
 
     inject = f"inject={call}:signal={stop.name}:when={when}"
     result = subprocess.run([strace(), "-f", "-qq", "-o", "/dev/null", "-e", f"trace={call}", "-e", inject] +
-                            command(generator, out, specs), capture_output=True, text=True, check=False)
+                            generator_command(generator, out, specs), capture_output=True, text=True, check=False)
     print(f"exit {result.returncode}\n{result.stdout}{result.stderr}")
     assert result.returncode in (-stop, 128 + stop), f"exit {result.returncode}"
     assert "ilkeep: built" not in result.stdout
@@ -144,7 +138,7 @@ def test_stop_before_any_folder_exists_leaves_no_folder(generator, tmp_path):
     calls = traced_calls(generator, rehearsal, [INVERTER, TAP], tmp_path / "calls.log")
     when = ordinal(calls, "rename", is_view, 3)
     result = subprocess.run([strace(), "-f", "-qq", "-o", "/dev/null", "-e", "trace=rename", "-e",
-                             f"inject=rename:signal=SIGINT:when={when}"] + command(generator, out, [INVERTER, TAP]),
+                             f"inject=rename:signal=SIGINT:when={when}"] + generator_command(generator, out, [INVERTER, TAP]),
                             capture_output=True, text=True, check=False)
     print(f"exit {result.returncode}\n{result.stderr}")
     assert result.returncode in (-signal.SIGINT, 128 + signal.SIGINT)
@@ -162,7 +156,7 @@ def test_failed_rename_puts_back_the_renamed_views(generator, old_and_new, tmp_p
     when = ordinal(traced_calls(generator, rehearsal, specs, tmp_path / "calls.log"), "rename", is_view, which)
     print(f"rename {which} fails with EPERM")
     result = subprocess.run([strace(), "-f", "-qq", "-o", "/dev/null", "-e", "trace=rename", "-e",
-                             f"inject=rename:error=EPERM:when={when}"] + command(generator, out, specs),
+                             f"inject=rename:error=EPERM:when={when}"] + generator_command(generator, out, specs),
                             capture_output=True, text=True, check=False)
     print(f"exit {result.returncode}\n{result.stderr}")
     assert result.returncode == 1
@@ -182,7 +176,7 @@ def test_immutable_verilog_view_leaves_every_view_as_it_was(generator, old_and_n
     if made.returncode != 0:
         pytest.fail(f"cannot make {locked} immutable: {made.stderr.strip()}")
     try:
-        result = subprocess.run(command(generator, out, [WIDER_INVERTER, TAP]), capture_output=True, text=True,
+        result = subprocess.run(generator_command(generator, out, [WIDER_INVERTER, TAP]), capture_output=True, text=True,
                                 check=False)
     finally:
         subprocess.run([chattr, "-i", str(locked)], check=True)

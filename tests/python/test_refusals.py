@@ -7,15 +7,12 @@ from pathlib import Path
 
 import pytest
 
-from conftest import REPO, SPECS, TEMPLATE, files_under, run_logged
+from conftest import REPO, SPECS, TEMPLATE, contents, run_logged
 
 SPEC_CASES = REPO / "tests" / "cases" / "specs"
 TEMPLATE_CASES = REPO / "tests" / "cases" / "templates"
 INVERTER = REPO / "specs" / "ilkeep_inv_1.toml"
 
-
-def contents(folder: Path) -> dict[str, bytes]:
-    return {str(path.relative_to(folder)): path.read_bytes() for path in files_under(folder)}
 
 
 @pytest.fixture
