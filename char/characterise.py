@@ -66,38 +66,62 @@ def side_label(side: tuple) -> str:
     return logic.condition(dict(side)) or "no side input"
 
 
+TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+
+
+def measured_grid(folder: Path, deck: Callable, grid: list[list[simulate.Point]], measure_point: Callable) -> list:
+    """Run a table and measure every point, again with a finer step at each point whose output edges it did not
+    resolve. measure_point gives a point's result and the 20 to 80% times of its output edges."""
+    for run in range(1, simulate.TABLE_RUNS + 1):
+        simulate.run(folder, deck(grid))
+        found = [[measure_point(i, j, point, measure.read_table(folder / f"point_{i * len(row) + j}.dat"))
+                  for j, point in enumerate(row)] for i, row in enumerate(grid)]
+        finer = [[simulate.refined(point, slews) for point, (_, slews) in zip(row, results)]
+                 for row, results in zip(grid, found)]
+        changed = sum(old != new for row, new_row in zip(grid, finer) for old, new in zip(row, new_row))
+        if not changed:
+            return [[result for result, _ in results] for results in found]
+        print(f"char: {' '.join(folder.parts[-3:])}: run {run} left {changed} points with a step above "
+              f"{simulate.STEP_SHARE:.3g} of an output ramp, so they run again")
+        grid = finer
+    raise CharacteriseError(f"{folder}: {changed} points still have a step above {simulate.STEP_SHARE:.3g} of an "
+                            f"output ramp after {simulate.TABLE_RUNS} runs")
+
+
 def arc_tables(build: Path, corner: Corner, cell: Cell, arc: logic.Arc, side: tuple) -> dict:
     """Delay, slew and energy tables of one arc with one side state, and the pin's capacitance."""
     levels = dict(side)
     function = cell.functions[arc.output]
     output_after_rise = function.evaluate(levels | {arc.related: 1})
-    grid = simulate.points(SLEWS_NS, LOADS_PF)
     folder = run_folder(build, corner, cell, f"{arc.related}_{arc.output}_{logic.condition(levels) or 'all'}"
                         .replace(" & ", "_").replace("!", "n"))
-    simulate.run(folder, simulate.table_deck(cell, corner, arc.related, arc.output, levels, grid))
+    supplies = simulate.supplies(cell, corner)
+    pin, output = f"v({arc.related.lower()})", f"v({arc.output.lower()})"
 
     # Read each point's two edges: the input rises, then falls
-    supplies = simulate.supplies(cell, corner)
-    names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
-    tables = {name: [[0.0] * len(LOADS_PF) for _ in SLEWS_NS] for name in names}
-    capacitance = {}
-    pin, output = f"v({arc.related.lower()})", f"v({arc.output.lower()})"
-    for i, row in enumerate(grid):
-        for j, point in enumerate(row):
-            data = measure.read_table(folder / f"point_{i * len(LOADS_PF) + j}.dat")
-            for start, stop, input_sense in ((point.rise_start, point.fall_start, "rise"),
-                                             (point.fall_start, point.stop, "fall")):
-                output_rises = (input_sense == "rise") == bool(output_after_rise)
-                output_sense = "rise" if output_rises else "fall"
-                edge = measure.edge(data, corner.vdd, pin, output, start, stop, input_sense, output_sense)
-                energy = measure.energy(data, supplies, start, stop, point.load, corner.vdd, output_rises)
-                tables[f"cell_{output_sense}"][i][j] = edge.delay * NANO
-                tables[f"{output_sense}_transition"][i][j] = edge.slew * NANO
-                tables[f"{output_sense}_power"][i][j] = energy * PICO
-                if (i, j) == CAPACITANCE_POINT:
-                    capacitance[input_sense] = PICO * measure.pin_capacitance(
-                        data, "i(vpin)", start, stop, corner.vdd, input_sense == "rise")
-    return {"tables": tables, "capacitance": capacitance}
+    def measure_point(i: int, j: int, point: simulate.Point, data) -> tuple:
+        values, capacitance, slews = {}, {}, []
+        for start, stop, input_sense in ((point.rise_start, point.fall_start, "rise"),
+                                         (point.fall_start, point.stop, "fall")):
+            output_rises = (input_sense == "rise") == bool(output_after_rise)
+            output_sense = "rise" if output_rises else "fall"
+            edge = measure.edge(data, corner.vdd, pin, output, start, stop, input_sense, output_sense)
+            energy = measure.energy(data, supplies, start, stop, point.load, corner.vdd, output_rises)
+            values[f"cell_{output_sense}"] = edge.delay * NANO
+            values[f"{output_sense}_transition"] = edge.slew * NANO
+            values[f"{output_sense}_power"] = energy * PICO
+            slews.append(edge.slew)
+            if (i, j) == CAPACITANCE_POINT:
+                capacitance[input_sense] = PICO * measure.pin_capacitance(
+                    data, "i(vpin)", start, stop, corner.vdd, input_sense == "rise")
+        return (values, capacitance), slews
+
+    found = measured_grid(folder, lambda grid: simulate.table_deck(cell, corner, arc.related, arc.output, levels,
+                                                                   grid),
+                          simulate.points(SLEWS_NS, LOADS_PF), measure_point)
+    tables = {name: [[values[name] for values, _ in row] for row in found] for name in TABLE_NAMES}
+    return {"tables": tables, "capacitance": {sense: value for row in found for _, capacitance in row
+                                              for sense, value in capacitance.items()}}
 
 
 def pulse_tables(build: Path, corner: Corner, cell: Cell) -> dict:
@@ -107,50 +131,47 @@ def pulse_tables(build: Path, corner: Corner, cell: Cell) -> dict:
     """
     pin, output = cell.inputs[0], cell.outputs[0]
     slews, loads = grid_of(cell)
-    grid = simulate.points(slews, loads)
     folder = run_folder(build, corner, cell, f"{pin}_{output}_pulse")
-    simulate.run(folder, simulate.table_deck(cell, corner, pin, output, {}, grid))
-
-    # Read each point's two edges, and gather the points that give no pulse
     supplies = simulate.supplies(cell, corner)
-    names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
-    tables = {name: [[0.0] * len(loads) for _ in slews] for name in names}
-    capacitance = {}
-    failed = []
     probe, pulsed = f"v({pin.lower()})", f"v({output.lower()})"
-    for i, row in enumerate(grid):
-        for j, point in enumerate(row):
-            data = measure.read_table(folder / f"point_{i * len(loads) + j}.dat")
-            try:
-                found = measure.pulse(data, corner.vdd, probe, pulsed, point.rise_start, point.fall_start)
-            except measure.MeasureError as error:
-                _, top = measure.peak(data, pulsed, point.rise_start, point.fall_start)
-                failed.append((point, top / corner.vdd, str(error)))
-                continue
-            measure.quiet(data, corner.vdd, pulsed, point.fall_start, point.stop)
-            tables["cell_rise"][i][j] = found.rise.delay * NANO
-            tables["rise_transition"][i][j] = found.rise.slew * NANO
-            tables["cell_fall"][i][j] = found.fall.delay * NANO
-            tables["fall_transition"][i][j] = found.fall.slew * NANO
 
-            # Give rise_power the pulse less the load's C V2, and fall_power the falling input, which moves only
-            # the chain. A power tool that counts one rise and one fall of the output per input cycle then has both.
-            tables["rise_power"][i][j] = PICO * measure.energy(data, supplies, point.rise_start, point.fall_start,
-                                                               point.load, corner.vdd, True)
-            tables["fall_power"][i][j] = PICO * measure.energy(data, supplies, point.fall_start, point.stop,
-                                                               point.load, corner.vdd, False)
-            if (i, j) == CAPACITANCE_POINT:
-                for sense, start, stop in (("rise", point.rise_start, point.fall_start),
-                                           ("fall", point.fall_start, point.stop)):
-                    capacitance[sense] = PICO * measure.pin_capacitance(data, "i(vpin)", start, stop, corner.vdd,
-                                                                        sense == "rise")
+    # Read each point's pulse, or the reason and the peak of a point that gives none
+    def measure_point(i: int, j: int, point: simulate.Point, data) -> tuple:
+        try:
+            found = measure.pulse(data, corner.vdd, probe, pulsed, point.rise_start, point.fall_start)
+        except measure.MeasureError as error:
+            _, top = measure.peak(data, pulsed, point.rise_start, point.fall_start)
+            return (None, (point, top / corner.vdd, str(error))), []
+        measure.quiet(data, corner.vdd, pulsed, point.fall_start, point.stop)
+        values = {"cell_rise": found.rise.delay * NANO, "rise_transition": found.rise.slew * NANO,
+                  "cell_fall": found.fall.delay * NANO, "fall_transition": found.fall.slew * NANO}
+
+        # Give rise_power the pulse less the load's C V2, and fall_power the falling input, which moves only
+        # the chain. A power tool that counts one rise and one fall of the output per input cycle then has both.
+        values["rise_power"] = PICO * measure.energy(data, supplies, point.rise_start, point.fall_start,
+                                                     point.load, corner.vdd, True)
+        values["fall_power"] = PICO * measure.energy(data, supplies, point.fall_start, point.stop,
+                                                     point.load, corner.vdd, False)
+        capacitance = {}
+        if (i, j) == CAPACITANCE_POINT:
+            for sense, start, stop in (("rise", point.rise_start, point.fall_start),
+                                       ("fall", point.fall_start, point.stop)):
+                capacitance[sense] = PICO * measure.pin_capacitance(data, "i(vpin)", start, stop, corner.vdd,
+                                                                    sense == "rise")
+        return (values, capacitance), [found.rise.slew, found.fall.slew]
+
+    found = measured_grid(folder, lambda grid: simulate.table_deck(cell, corner, pin, output, {}, grid),
+                          simulate.points(slews, loads), measure_point)
+    failed = [detail for row in found for values, detail in row if values is None]
     if failed:
         shown = ", ".join(f"{point.slew * NANO:g} ns and {point.load * PICO:g} pF (peak {share:.0%})"
                           for point, share, _ in failed[:6])
         raise measure.MeasureError(f"{cell.name} at {corner.name}: {output} gives no full pulse at {len(failed)} of "
                                    f"{len(slews) * len(loads)} points, {shown}"
                                    f"{' and more' if len(failed) > 6 else ''}; first: {failed[0][2]}")
-    return {"tables": tables, "capacitance": capacitance}
+    tables = {name: [[values[name] for values, _ in row] for row in found] for name in TABLE_NAMES}
+    return {"tables": tables, "capacitance": {sense: value for row in found for _, capacitance in row
+                                              for sense, value in capacitance.items()}}
 
 
 def leakage(build: Path, corner: Corner, cell: Cell) -> dict[str, float]:

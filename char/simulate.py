@@ -1,10 +1,11 @@
 # ngspice decks and runs
 from __future__ import annotations
 
+import math
 import os
 import re
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from char.views import Cell, Corner
@@ -27,6 +28,12 @@ SETTLE_PER_FARAD = 60e-9 / 1e-12
 STEP_SHARE = 1 / 40
 STEP_MIN = 0.5e-12
 STEP_MAX = 10e-12
+
+# Run a point again with a step of this share of its fastest output ramp wherever the step was above STEP_SHARE
+# of that ramp, and give up after this many runs of a table. The finer share leaves room for an edge that the
+# finer step shows faster than the coarse one did.
+REFINED_SHARE = 1 / 80
+TABLE_RUNS = 3
 
 # Round every time as ngspice substitutes it into a command, so that the deck and the measurements agree
 SUBSTITUTED_DIGITS = 6
@@ -72,6 +79,22 @@ def points(slews_ns: list[float], loads_pf: list[float]) -> list[list[Point]]:
             row.append(Point(slew, load, *(substituted(value) for value in times)))
         grid.append(row)
     return grid
+
+
+def resolves(point: Point, slews: list[float]) -> bool:
+    """Whether a point's step is within the step share of each output ramp, given by its 20 to 80% time."""
+    for slew in slews:
+        if not (math.isfinite(slew) and slew > 0):
+            raise SimulationError(f"output slew {slew!r} s at {point.slew:g} s and {point.load:g} F is not a time")
+    return all(point.step <= max(STEP_MIN, STEP_SHARE * slew / SLEW_SPAN) for slew in slews)
+
+
+def refined(point: Point, slews: list[float]) -> Point:
+    """The point with a step fine enough for its fastest output edge, or the point itself where it is already."""
+    if resolves(point, slews):
+        return point
+    step = max(STEP_MIN, REFINED_SHARE * min(slews) / SLEW_SPAN)
+    return replace(point, step=substituted(step))
 
 
 def number(value: float) -> str:

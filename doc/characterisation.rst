@@ -36,7 +36,7 @@ It reads each cell's pins from its CDL, its function from the assigns of its Ver
 Simulation
 ----------
 
-Each table is one ngspice process that runs the kit's ``.spiceinit`` with one thread and sweeps the 25 points of the table in a ``.control`` loop, so that the models load once. Every process has its own run folder under ``build/char``, and the pool has as many workers as the machine has cores. The input is a straight ramp whose 20 to 80% time is the table's slew, which is the driver that the sign-off assumes. Each point has a rising and a falling input edge, each followed by a settling window of 1.5 ns plus 60 ns per pF of load, and the output must lie within 1% of its rail at the end of the window.
+Each table is one ngspice process that runs the kit's ``.spiceinit`` with one thread and sweeps the 25 points of the table in a ``.control`` loop, so that the models load once. Every process has its own run folder under ``build/char``, and the pool has as many workers as the machine has cores. The input is a straight ramp whose 20 to 80% time is the table's slew, which is the driver that the sign-off assumes. The time step is at most a fortieth of the input's ramp, within 0.5 and 10 ps. An output edge can be far faster than a slow input, so after each run every point whose step is above a fortieth of the ramp of one of its output edges (the edge's 20 to 80% time over 0.6) runs again with a step of an eightieth of its fastest output ramp. A table that still has such a point after three runs fails. Each point has a rising and a falling input edge, each followed by a settling window of 1.5 ns plus 60 ns per pF of load, and the output must lie within 1% of its rail at the end of the window.
 
 .. list-table::
    :header-rows: 1
@@ -91,11 +91,11 @@ The draw stage completes each Verilog model from the committed typical Liberty w
 Cost
 ----
 
-In the characterise stage of a ``make check`` on an 8-core machine, the inverter and the tap took 6 simulations, 6.4 s of wall time and 9.5 s of ngspice CPU time at both corners. Each of the inverter's two tables took about 5 s, and each leakage run about 0.1 s.
+In the characterise stage of a ``make libs`` on an 8-core machine, the inverter, the pulse generator and the tap took 10 simulations, 49 s of wall time and 106 s of ngspice CPU time at both corners. Each of the pulse generator's two tables took about 45 s, because 16 to 18 of its 25 points ran again with a finer step, each of the inverter's two tables about 12 s, and each leakage run about 0.2 s.
 
 A transient of the schematic flop (ilkeep_rsdpffa_1) over 5 ns at a 1 ps step takes 1.5 s of CPU time at tt, measured over ten runs in one ngspice process by a one-off script that is not in the repository. At that rate the flops' first Liberty, with about 9 delay arcs of 25 points and 11 constraint tables of 9 points each found in 10 bisection steps, would take about 120 CPU-minutes for both flops at both corners, and more on the extracted netlists, against a budget of 30. The flop characterisation therefore has to shorten its transients, lengthen its time step where the edges allow it, and start each bisection from its neighbour with fewer steps.
 
 Checks
 ------
 
-The sign-off simulates every table again at one grid point and at its sharpest bends, and compares capacitance, leakage and energy. The characteriser's own tests in ``tests/python`` hold its measurements to cases just past each threshold, its worst-value picks to unequal values in both orders, and its readers to missing and garbled inputs. The pulse generator's tests also read OpenSTA's and Yosys's view of a written pulse, and run its Verilog model in Icarus. Some figures are also compared with a second measurement. The inverter's rise delay at 150 ps and 20 fF is compared with a plain ngspice ``.meas`` in a deck of the study runner, within 2%, and the input capacitance is compared with the gate oxide capacitance of both gates plus the extracted wiring of the pin. The input capacitance comes to about 0.72 of that hand figure, because each channel exists over only part of the swing, and the test accepts 0.55 to 1.1. The pulse generator's rise delay, fall delay and width at 40 ps and 5 fF are compared with a plain ngspice ``.meas`` at tt, within 2%.
+The sign-off simulates every table again at one grid point and at its sharpest bends, and compares capacitance, leakage and energy. The characteriser's own tests in ``tests/python`` hold its measurements to cases just past each threshold, its worst-value picks to unequal values in both orders, and its readers to missing and garbled inputs. The pulse generator's tests also read OpenSTA's and Yosys's view of a written pulse, and run its Verilog model in Icarus. Some figures are also compared with a second measurement. The inverter's rise delay at 150 ps and 20 fF is compared with a plain ngspice ``.meas`` in a deck of the study runner, within 2%, and the input capacitance is compared with the gate oxide capacitance of both gates plus the extracted wiring of the pin. The input capacitance comes to about 0.72 of that hand figure, because each channel exists over only part of the swing, and the test accepts 0.55 to 1.1. The pulse generator's rise delay, fall delay and width at 40 ps and 5 fF are compared with a plain ngspice ``.meas`` at tt, within 2%. Its committed rise and fall transitions at the slowest slew and the least load, 0.3 ns and 1 fF, are compared at both corners with a run at a 0.1 ps step, within 5% or 2 ps, whichever is larger.

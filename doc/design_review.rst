@@ -226,3 +226,22 @@ After variant A was drawn, a further review measured it against the kit flop on 
      - high
      - The retention bench takes PL from the drawn generator through a bank's buffer branch, and its rows run in 30 mismatch samples at tt.
      - retention_a_mismatch, met with no wrong sample in any of 30 mismatch samples at tt on variant A's extracted netlist, with PL from the extracted generator (whose pulse the pulse bench measures at 239.7 ps at the pins, 1.59 times the least capture width), in ``signoff run signoff/ilkeep.toml`` on commit 3527f9a. retention_b_mismatch is met on variant B's schematic and waits for its layout
+
+Faults found in the built cells
+-------------------------------
+
+Each row is a fault found after the cells that it names had been built and signed off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR31
+     - At a 0.3 ns clock edge the characteriser's step followed the input ramp, and the 17 ps fall of PL read 19.1 ps.
+     - medium
+     - A point runs again with a step that resolves its output edges.
+     - ``tests/python/test_char_pulse.py``, ``tests/python/test_char_step.py``

@@ -239,6 +239,44 @@ def test_pulse_matches_a_plain_ngspice_measure(tmp_path, monkeypatch, one_point)
     assert rise != pytest.approx(measured["fall_delay"], rel=0.02, abs=0)
 
 
+# Tolerance of a re-simulated Liberty figure, 5% or 2 ps, whichever is larger
+RESIMULATED_SHARE = 0.05
+RESIMULATED_NS = 0.002
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow_hot"])
+def test_committed_transitions_at_the_slowest_clock_match_a_fine_step(corner):
+    # Time both edges of PL at the table's slowest slew and least load with a 0.1 ps step, which resolves the
+    # fall of PL whatever the clock's ramp, and compare with the committed Liberty
+    netlist = BUILD / "extracted" / f"{CELL}.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make first")
+    library = next(path for name, path in ((c.name, REPO / c.lib) for c in views.corners()) if name == corner)
+    timing = {group.value("timing_type"): group
+              for group in liberty.read(library).child("cell", CELL).child("pin", "PL").children("timing")}
+    slews, loads, rises = liberty.lookup(timing["combinational_rise"].child("rise_transition"))
+    _, _, falls = liberty.lookup(timing["combinational_fall"].child("fall_transition"))
+    slew, load = slews[-1], loads[0]
+    committed = {"rise": rises[-1][0], "fall": falls[-1][0]}
+
+    ramp = slew * 1e-9 / simulate.SLEW_SPAN
+    nodes = " ".join("0" if port == "VSS" else port.lower() for port in views.read_netlist_ports(netlist, CELL))
+    body = (f".include {netlist.resolve()}\nxdut {nodes} {CELL}\nvvdd vvdd 0 {{vdd}}\nvdd vdd 0 {{vdd}}\n"
+            f"vclk clk 0 pwl(0 0 1n 0 {1e-9 + ramp:.6g} {{vdd}})\ncpl pl 0 {load:g}p\n.tran 0.1p 3n 0 0.1p\n"
+            ".meas tran rise_transition trig v(pl) val={0.2*vdd} rise=1 targ v(pl) val={0.8*vdd} rise=1\n"
+            ".meas tran fall_transition trig v(pl) val={0.8*vdd} fall=1 targ v(pl) val={0.2*vdd} fall=1\n")
+    measured = {name.split("_")[0]: value * 1e9
+                for name, value in run(corner, body, ["rise_transition", "fall_transition"]).items()}
+    print(f"{corner} at {slew:g} ns and {load:g} pF: committed rise {committed['rise']:.5f} ns, "
+          f"fall {committed['fall']:.5f} ns; fine step rise {measured['rise']:.5f} ns, fall {measured['fall']:.5f} ns")
+    tolerance = {edge: max(RESIMULATED_SHARE * measured[edge], RESIMULATED_NS) for edge in measured}
+
+    # Check that the two edges differ by more than the tolerance, so that a swapped pair would fail
+    assert abs(measured["rise"] - measured["fall"]) > max(tolerance.values())
+    for edge in ("rise", "fall"):
+        assert committed[edge] == pytest.approx(measured[edge], rel=0, abs=tolerance[edge]), edge
+
+
 # Liberty and the views that follow from it
 
 def synthetic_model(offset: float) -> CellModel:
