@@ -17,8 +17,7 @@ from char.views import Cell, Corner
 SLEWS_NS = [0.01, 0.04, 0.15, 0.5, 1.5]
 LOADS_PF = [0.001, 0.005, 0.02, 0.06, 0.15]
 
-# Hold a pulse generator to the slews and loads at which it still gives a full pulse. A slower clock edge
-# shrinks the pulse, because the chain's first inverter and the NAND switch at different input levels.
+# Grid of a pulse generator, whose ends are its input's max_transition and its output's max_capacitance
 PULSE_SLEWS_NS = [0.01, 0.04, 0.1, 0.2, 0.3]
 PULSE_LOADS_PF = [0.001, 0.005, 0.01, 0.015, 0.02]
 

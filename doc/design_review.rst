@@ -161,7 +161,7 @@ A further design review read the plan's cell layout and the template after the i
      - Fixed gate pitches hold only for L = 0.13 um. A 0.20 um latch PMOS on a 0.51 um pitch leaves 0.31 um for a contact that needs 0.38 um, and a column with unequal NMOS and PMOS lengths cannot share one rectangular gate.
      - low
      - The pitch is L + 0.38 um where contacted and L + 0.18 um where not, for each column, and unequal lengths split the poly.
-     - drc of ilkeep_pgen_1, whose delay chain has 0.24 um gates at their own pitch, and of ilkeep_rsdpffa_1, whose SQ inverter has 0.25 um gates. No drawn cell has a split gate yet: variant A draws T2's NMOS and PMOS, whose gates differ, in columns of their own
+     - drc of ilkeep_pgen_1, whose delay chain has 0.19 um gates at their own pitch, and of ilkeep_rsdpffa_1, whose SQ inverter has 0.25 um gates. No drawn cell has a split gate yet: variant A draws T2's NMOS and PMOS, whose gates differ, in columns of their own
    * - DR21
      - The platform's track file gives Metal1 a 0.48 um pitch and Metal2 0.42 um, the reverse of the technology LEF, so Via1 pads land off the site centres and three M1.b errors remain at cell sides after 64 router passes.
      - medium
@@ -245,3 +245,8 @@ Each row is a fault found after the cells that it names had been built and signe
      - medium
      - A point runs again with a step that resolves its output edges.
      - ``tests/python/test_char_pulse.py``, ``tests/python/test_char_step.py``
+   * - DR32
+     - At fast corners with a 0.3 ns CLK edge, the chain started before the NAND, the pulse shrank to 128 ps and 3 of 180 writes failed.
+     - high
+     - MC1 now switches above the NAND.
+     - fast_capture_a_writes

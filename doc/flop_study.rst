@@ -580,6 +580,8 @@ Pulse generator
 
 ilkeep_pgen_1 makes PL = CLK AND NOT(DLY), where DLY is CLK delayed and inverted by a chain of five inverters, with a NAND2 and an output inverter. Every device is on VVDD. The chain sets the width, so its inverters are long, and the output inverter has two fingers, so that the pulse reaches the rail into the four buffer branches of a bank.
 
+On a slow CLK ramp the pulse starts when the NAND switches and the chain starts when its first inverter switches, so the NAND must switch at the lower level of CLK, or the pulse shrinks by the time that CLK takes between the two levels. MC1 is therefore skewed high, with a wide PMOS over a narrow NMOS, and the NAND is skewed low, with its NMOS stack at the plan's greatest width over a narrow MPC. MPC only holds PLN high while CLK is low and DLY rises, so it can be narrow. In a DC sweep of MC1 and of the NAND with DLY high, at nine points of the models tt, ss, ff, sf and fs between 1.08 and 1.32 V and between -40 and 125 C, MC1 switched 0.07 to 0.11 V of CLK above the NAND, so a slow edge widens the pulse a little instead. The sweep was a one-off deck of the schematic devices and is not in the repository.
+
 .. list-table::
    :header-rows: 1
 
@@ -587,16 +589,24 @@ ilkeep_pgen_1 makes PL = CLK AND NOT(DLY), where DLY is CLK delayed and inverted
      - Role
      - W (um)
      - L (um)
-   * - MC1N to MC5N, MC1P to MC5P
+   * - MC1N, MC1P
+     - first inverter of the chain, skewed high
+     - 0.15, 0.72
+     - 0.13
+   * - MC2N to MC5N, MC2P to MC5P
      - delay chain
      - 0.30
-     - 0.22
+     - 0.19
    * - MNC, MND
      - NAND2 NMOS stack
-     - 0.48
+     - 0.67
      - 0.13
-   * - MPC, MPD
-     - NAND2 PMOS
+   * - MPC
+     - NAND2 PMOS of CLK
+     - 0.15
+     - 0.13
+   * - MPD
+     - NAND2 PMOS of DLY
      - 0.72
      - 0.13
    * - MON, MOP
@@ -633,7 +643,7 @@ These least widths are larger than those of the sizing study above, because the 
      - 1.59
      - 1.59
 
-The generator is 9.60 by 2.94 um (28.2 um2). A test of the project (``tests/python/test_pulse_crosscheck.py``) compares the width that the bench's script reads with ngspice's own measure in a plain run of the same branch at tt, within 2%.
+The generator is 9.12 by 2.94 um (26.8 um2). A test of the project (``tests/python/test_pulse_crosscheck.py``) compares the width that the bench's script reads with ngspice's own measure in a plain run of the same branch at tt, within 2%.
 
 Layout of variant A
 -------------------

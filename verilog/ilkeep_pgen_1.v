@@ -17,7 +17,7 @@ module ilkeep_pgen_1 (
 `else
     wire powered = 1'b1;
 `endif
-    specparam pulse_width = 0.248;  // fall less rise delay to PL
+    specparam pulse_width = 0.247;  // fall less rise delay to PL
     reg delayed;
     initial delayed = 1'b0;
     always @(CLK)
@@ -27,7 +27,7 @@ module ilkeep_pgen_1 (
 
     specify
         // ilkeep_tt_1p20V_25C.lib at 0.04 ns slew and 0.005 pF load, written by char/specify.py
-        (CLK => PL) = (0.099, 0.347);
+        (CLK => PL) = (0.080, 0.327);
     endspecify
 endmodule
 `endcelldefine

@@ -17,11 +17,14 @@ from waveforms import read_table  # noqa: E402
 
 VDD = CORNERS["tt"][1]
 
-# Flop 2 at the fifth shift, by ngspice's own measures after each transient that writes a table
+# Flop 2 at the fifth shift, by ngspice's own measures after each transient that writes a table. Count the
+# outputs' crossings from the fifth clock edge (first plus four periods of the bench), because how often they
+# cross before it depends on the state in which the operating point leaves each flop.
 HALF = VDD / 2
+FIFTH_EDGE = "19n"
 MEASURES = [f"meas tran width trig v(pl2) val={HALF} rise=5 targ v(pl2) val={HALF} fall=5",
-            f"meas tran margin trig v(pl2) val={HALF} fall=5 targ v(sq1) val={HALF} cross=4",
-            f"meas tran lag trig v(q2) val={HALF} cross=3 targ v(sq2) val={HALF} cross=3"]
+            f"meas tran margin trig v(pl2) val={HALF} fall=5 targ v(sq1) val={HALF} td={FIFTH_EDGE} cross=1",
+            f"meas tran lag trig v(q2) val={HALF} td={FIFTH_EDGE} cross=1 targ v(sq2) val={HALF} td={FIFTH_EDGE} cross=1"]
 
 
 def cell_netlists() -> str:

@@ -10,7 +10,7 @@ The cell gives a high pulse on PL after each rise of CLK.
 
 | Pin | Direction | Function or use | Capacitance at tt (fF) | Capacitance at slow_hot (fF) |
 |---|---|---|---|---|
-| CLK | input |  | 5.17 | 5.06 |
+| CLK | input |  | 4.51 | 4.45 |
 | PL | output | a high pulse on PL after each rise of CLK |  |  |
 | VDD | supply | always-on supply |  |  |
 | VVDD | supply | switched supply |  |  |
@@ -20,7 +20,7 @@ The cell gives a high pulse on PL after each rise of CLK.
 
 | Width (um) | Height (um) | Area (um2) | Sites of ilkeep_7t |
 |---|---|---|---|
-| 9.60 | 2.94 | 28.224 | 20 |
+| 9.12 | 2.94 | 26.8128 | 19 |
 
 ## Timing
 
@@ -28,11 +28,11 @@ Delay, pulse width and output slew from CLK to PL at an input slew of 40 ps, in 
 
 | Load (fF) | Rise delay tt | Fall delay tt | Width tt | Rise slew tt | Fall slew tt | Rise delay slow_hot | Fall delay slow_hot | Width slow_hot | Rise slew slow_hot | Fall slew slow_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 85.3 | 335.3 | 249.9 | 21.3 | 16.8 | 134.0 | 537.6 | 403.6 | 34.6 | 27.0 |
-| 5 | 99.4 | 346.8 | 247.4 | 32.8 | 26.0 | 156.4 | 556.3 | 399.9 | 52.3 | 42.1 |
-| 10 | 112.9 | 358.0 | 245.0 | 46.7 | 36.9 | 177.8 | 574.5 | 396.7 | 73.7 | 60.4 |
-| 15 | 125.0 | 367.8 | 242.8 | 60.9 | 47.9 | 196.8 | 590.7 | 393.9 | 95.5 | 78.9 |
-| 20 | 136.5 | 376.7 | 240.2 | 75.4 | 59.2 | 214.8 | 605.7 | 391.0 | 117.8 | 97.8 |
+| 1 | 67.7 | 314.9 | 247.2 | 17.1 | 16.8 | 102.8 | 503.8 | 401.0 | 27.3 | 26.9 |
+| 5 | 80.1 | 326.5 | 246.4 | 28.5 | 25.9 | 122.4 | 522.5 | 400.1 | 44.9 | 42.0 |
+| 10 | 92.6 | 337.7 | 245.0 | 42.7 | 36.9 | 142.0 | 540.7 | 398.7 | 66.8 | 60.3 |
+| 15 | 104.1 | 347.5 | 243.4 | 57.3 | 47.9 | 160.0 | 557.1 | 397.0 | 89.3 | 78.9 |
+| 20 | 115.2 | 356.5 | 241.3 | 72.1 | 59.2 | 177.4 | 572.3 | 394.9 | 112.1 | 97.8 |
 
 ## Leakage
 
@@ -40,8 +40,8 @@ The leakage is the power that the supplies and the input drivers deliver with th
 
 | Input state | tt (pW) | slow_hot (pW) |
 |---|---|---|
-| !CLK | 297.4 | 1558.4 |
-| CLK | 294.1 | 1428.4 |
+| !CLK | 257.3 | 1259.7 |
+| CLK | 269.7 | 1523.0 |
 
-The highest leakage at tt is 297.4 pW, in the state !CLK.
-The highest leakage at slow_hot is 1558.4 pW, in the state !CLK.
+The highest leakage at tt is 269.7 pW, in the state CLK.
+The highest leakage at slow_hot is 1523.0 pW, in the state CLK.
