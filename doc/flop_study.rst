@@ -616,7 +616,7 @@ On a slow CLK ramp the pulse starts when the NAND switches and the chain starts 
 
 The pulse bench (``benches/pulse.sp``) drives CLK through a kit 4x buffer into the extracted generator, whose PL drives four kit sg13g2_buf_2 that stand in for ilkeep_buf_2. Each buffer drives 10 fF of wire in four pieces and the PL pins of two flops of each variant. The width is taken at half the supply at each pin of the first branch, after the first pulse. The least capture width is found on a copy of the branch driven by an ideal pulse, with each flop written first to the opposite state. Each of the four cases (each variant capturing 1 and 0) is bisected 8 times after both ends are checked to straddle, and its width is taken at the pin in the same way. The margin is the pin width over the greatest of the four least widths.
 
-These least widths are larger than those of the sizing study above, because the study gives the flat top of an ideal pulse behind a 4x buffer, and the bench gives the width at half the supply behind a loaded 2x buffer. The figures below are from ``signoff run signoff/ilkeep.toml`` on commit 3527f9a, with the generator and variant A extracted and variant B on its schematic. Variant A's extracted netlist needs about 15% more width than its schematic did (132.0 ps at tt on the commit that added the generator), so the margin fell from 1.82 to 1.59.
+These least widths are larger than those of the sizing study above, because the study gives the flat top of an ideal pulse behind a 4x buffer, and the bench gives the width at half the supply behind a loaded 2x buffer. The figures below are from ``signoff run signoff/ilkeep.toml`` on commit 8816eae, with the generator and variant A extracted and variant B on its schematic. Variant A's extracted netlist needs about 15% more width than its schematic did (132.0 ps at tt on the commit that added the generator).
 
 .. list-table::
    :header-rows: 1
@@ -625,25 +625,106 @@ These least widths are larger than those of the sizing study above, because the 
      - tt
      - slow_hot
    * - pulse width at the flop pins (ps)
-     - 239.7
-     - 388.6
+     - 241.9
+     - 394.2
    * - least capture width, A capturing 1 (ps)
-     - 151.1
-     - 244.5
+     - 155.8
+     - 246.6
    * - least capture width, A capturing 0 (ps)
-     - 142.3
-     - 230.1
+     - 139.9
+     - 222.3
    * - least capture width, B capturing 1 (ps)
-     - 126.7
-     - 205.7
+     - 125.8
+     - 195.9
    * - least capture width, B capturing 0 (ps)
-     - 109.5
-     - 173.4
+     - 112.2
+     - 171.9
    * - capture margin (1.3 to 2.5)
-     - 1.59
-     - 1.59
+     - 1.55
+     - 1.60
 
 The generator is 9.12 by 2.94 um (26.8 um2). A test of the project (``tests/python/test_pulse_crosscheck.py``) compares the width that the bench's script reads with ngspice's own measure in a plain run of the same branch at tt, within 2%.
+
+Capture on a slow clock edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fast_capture bench drives CLK into the extracted generator as a straight ramp with the Liberty's max_transition of 0.3 ns, and the extracted variant A at the first pin of the bank's first branch writes 0, 1 and 0 in each of 30 mismatch samples. Q and SQ are judged before each next CLK rise. The sign-off runs it with fast transistors at 25 C at the supply of each corner, where the write speeds up less than the pulse narrows, and the row fast_capture_a_writes allows no failed write. The table gives that run and runs of ``python3 benches/fast_capture.py --process P --vdd V --temp T`` by hand at the other settings, all on the extracted netlists of commit 8816eae. Each setting has 90 writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transistors
+     - Supply (V)
+     - Temperature (C)
+     - Failed writes
+     - PL at the pin, least to greatest (ps)
+   * - ff
+     - 1.20
+     - 25
+     - 0
+     - 175.2 to 215.5
+   * - ff
+     - 1.08
+     - 25
+     - 0
+     - 202.5 to 254.6
+   * - ff
+     - 1.20
+     - 125
+     - 0
+     - 209.0 to 246.4
+   * - ff
+     - 1.08
+     - 125
+     - 0
+     - 232.5 to 280.2
+   * - ff (the kit's fast corner)
+     - 1.32
+     - -40
+     - 0
+     - 138.1 to 171.5
+   * - tt
+     - 1.20
+     - 25
+     - 0
+     - 218.8 to 266.7
+   * - tt
+     - 1.08
+     - 25
+     - 0
+     - 264.3 to 326.5
+   * - tt
+     - 1.20
+     - 125
+     - 0
+     - 249.4 to 294.4
+   * - tt
+     - 1.08
+     - 125
+     - 0
+     - 288.7 to 346.7
+   * - ss
+     - 1.20
+     - 25
+     - 0
+     - 276.9 to 333.4
+   * - ss
+     - 1.08
+     - 25
+     - 0
+     - 346.7 to 419.7
+   * - ss
+     - 1.20
+     - 125
+     - 0
+     - 306.3 to 359.9
+   * - ss
+     - 1.08
+     - 125
+     - 0
+     - 367.8 to 436.9
+
+With the generator of that commit, the fault msqp_half gives a largest SQ lag ratio of 1.498 at slow_hot, just inside the upper limit of 1.5, so chain_a_sq_lag no longer catches it, and it stands in the pending list.
 
 Layout of variant A
 -------------------

@@ -170,7 +170,7 @@ The sign-off's simulations are counted below as runs times the analysis time of 
 | faults, each row at both corners | 14 | 30 on average | 414 |
 | total | 86 | | 1964 |
 
-Each fault's build also configures the generator, builds it alone (about 25 CPU s) and extracts the cells that its patch touches. On 2 cores the whole sign-off took 1,335 s of wall time and 2,488 s of CPU time, and the whole of `.ci/run` 1,641 s, in a run of `.ci/run` on a clean clone of commit 3625707, limited to 2 cores with taskset.
+The fast_capture bench, which came later, took 397 s of ngspice analysis time for its 30 samples at slow_hot and 407 s at tt in `signoff run signoff/ilkeep.toml` on commit 8816eae on 8 cores, where its samples shared the cores with the other benches. Each fault's build also configures the generator, builds it alone (about 25 CPU s) and extracts the cells that its patch touches. On 2 cores the whole sign-off took 1,335 s of wall time and 2,488 s of CPU time, and the whole of `.ci/run` 1,641 s, in a run of `.ci/run` on a clean clone of commit 3625707, limited to 2 cores with taskset.
 
 ## Pin access
 
