@@ -15,7 +15,7 @@ This release draws the cells below, with the sizes of the LEF that `make` writes
 | ilkeep_rsdpffa_1 | retention pulsed flop, scan and clear, variant A | 20.16 x 2.94 |
 | ilkeep_tap | ties the NWell strip to VVDD and the substrate to VSS | 1.44 x 2.94 |
 
-The inverter, the pulse generator and the tap have Liberty at tt and slow_hot and a datasheet in `doc/datasheets`. The pulse generator makes PL = CLK AND NOT(CLK delayed through five inverters), and `doc/flop_study.rst` gives the width of its pulse at the flops' pins. The retention flop `ilkeep_rsdpffa_1` (variant A) has a layout, a LEF and an extracted netlist, and its Liberty comes with variant B, so `make` does not characterise it yet. `ilkeep_rsdpffb_1` (variant B, whose reset path has no retention device P3) has a schematic and a Verilog model but no layout yet. The flops' specs give the `variant` and the options `scan` and `clear`, each 0 or 1, and the variant A plan draws only scan and clear both 1. `doc/flop_study.rst` gives their circuit, their sizes, variant A's layout and the runs behind them.
+The inverter, the pulse generator and the tap have Liberty at tt and slow_hot and a datasheet in `doc/datasheets`. The pulse generator makes PL = CLK AND NOT(CLK delayed through five inverters), and `doc/flop_study.rst` gives the width of its pulse at the flops' pins. The retention flop `ilkeep_rsdpffa_1` (variant A) has a layout, a LEF and an extracted netlist, and its Liberty comes with variant B, so `make` does not characterise it yet. `ilkeep_rsdpffb_1` (variant B, whose reset path has no retention device P3) has a schematic and a Verilog model but no layout yet. Keep CLR low while PL is high. With CLR held high over a PL pulse the flop passes D to Q for the width of the pulse before it clears, while the Verilog models of both variants hold Q at 0, because R2 opens the clear path only while PL is low. In a one-off run of the extracted variant A, not in the repository, with an ideal 240 ps pulse, D at 1 and a kept 0, Q rose to the rail at tt and at slow_hot and SQ to about half the supply at tt, and both fell back to 0 after the pulse. Variant B's schematic has the same R2 and has not been run in this case. The flops' specs give the `variant` and the options `scan` and `clear`, each 0 or 1, and the variant A plan draws only scan and clear both 1. `doc/flop_study.rst` gives their circuit, their sizes, variant A's layout and the runs behind them.
 
 Every cell has the supply pins below.
 
@@ -129,6 +129,8 @@ The Liberty files hold every drawn cell at the corners of the specification, wit
 |---|---|
 | tt (1.20 V, 25 C) | `lib/ilkeep_tt_1p20V_25C.lib` |
 | slow_hot (ss, 1.08 V, 125 C) | `lib/ilkeep_ss_1p08V_125C.lib` |
+
+The cells are characterised at these two corners only, and the sign-off runs its benches there, except that the fast_capture row runs fast transistors at 25 C at the supply of each corner. At the kit's fast corner (ff, 1.32 V, -40 C), variant A behind ilkeep_pgen_1 captured every write of the fast_capture bench, with CLK at 0.3 ns, in 30 mismatch samples, in a run of `python3 benches/fast_capture.py --process ff --vdd 1.32 --temp -40` on the extracted netlists of commit 8816eae. No other bench has been run there.
 
 `make` characterises into `build/lib`, and the sign-off holds the committed files to those within 1%. The Verilog models take each delay from the committed typical Liberty at 0.04 ns slew and 0.005 pF load, and every datasheet in `doc/datasheets` is generated from both committed files and the template. `doc/characterisation.rst` gives the characteriser's method, its tables and its cost.
 
