@@ -23,7 +23,7 @@ LIBERTY = REPO / "lib" / "ilkeep_tt_1p20V_25C.lib"
 INCLUDE = REPO / "benches" / "fast_capture.inc"
 
 # Transistors with mismatch, and the resistors and capacitors that go with them, by process. The sign-off
-# runs fast transistors, and the other processes serve runs by hand.
+# runs fast transistors, and the other processes serve runs outside it.
 RESISTORS = {"ff": "bcs", "tt": "typ", "ss": "wcs"}
 PROCESS = "ff"
 SAMPLES = 30

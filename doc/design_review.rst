@@ -251,7 +251,7 @@ Each row is a fault found after the cells that it names had been built and signe
      - MC1 now switches above the NAND.
      - fast_capture_a_writes
    * - DR33
-     - The model clears at once with CLR high over a PL pulse, while the extracted flop passes D to Q first, and no document gave the verified corners.
+     - The model clears at once with CLR high over a PL pulse, while the extracted flop passes D to Q first. No document gave the cells' corners.
      - medium
      - The README and the pending row say so.
      - no test

@@ -648,7 +648,7 @@ The generator is 9.12 by 2.94 um (26.8 um2). A test of the project (``tests/pyth
 Capture on a slow clock edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The fast_capture bench drives CLK into the extracted generator as a straight ramp with the Liberty's max_transition of 0.3 ns, and the extracted variant A at the first pin of the bank's first branch writes 0, 1 and 0 in each of 30 mismatch samples. Q and SQ are judged before each next CLK rise. The sign-off runs it with fast transistors at 25 C at the supply of each corner, where the write speeds up less than the pulse narrows, and the row fast_capture_a_writes allows no failed write. The table gives that run and runs of ``python3 benches/fast_capture.py --process P --vdd V --temp T`` by hand at the other settings, all on the extracted netlists of commit 8816eae. Each setting has 90 writes.
+The fast_capture bench drives CLK into the extracted generator as a straight ramp with the Liberty's max_transition of 0.3 ns, and the extracted variant A at the first pin of the bank's first branch writes 0, 1 and 0 in each of 30 mismatch samples. Q and SQ are judged before each next CLK rise. The sign-off runs it with fast transistors at 25 C at the supply of each corner, where the write speeds up less than the pulse narrows, and the row fast_capture_a_writes allows no failed write. The table gives that run and runs of ``python3 benches/fast_capture.py --process P --vdd V --temp T`` outside the sign-off at the other settings, all on the extracted netlists of commit 8816eae. Each setting has 90 writes.
 
 .. list-table::
    :header-rows: 1

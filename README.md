@@ -153,7 +153,7 @@ The benches of the specification are ngspice decks in `benches/`, each with a Py
 | pulse | `benches/pulse.sp` | capture_margin, and the pulse and capture widths in ps |
 | fast_capture | `benches/fast_capture.inc`, run by `benches/fast_capture.py` | failed_writes, with errors, writes, and the least and greatest PL width at the flop's pin in ps |
 
-The retention, chain and compare benches take PL from the extracted ilkeep_pgen_1 through kit sg13g2_buf_2 branches, which stand in for ilkeep_buf_2 until that cell exists, and a kit PMOS of 4.2 um stands in for ilkeep_hdrsw_4. The leakage and compare benches hold variant A alone until variant B is drawn, so that they run on A's extracted netlist. The fast_capture bench writes 0, 1 and 0 into variant A behind the extracted generator, whose CLK is a straight ramp with the generator's max_transition from the typical Liberty. Its script sets fast transistors with mismatch and fast resistors and capacitors itself, and runs 30 mismatch samples at the corner's supply and 25 C, where the write speeds up less than the pulse narrows. You can run it by hand at another process, supply or temperature with `python3 benches/fast_capture.py --process tt --vdd 1.08 --temp 125 --netlist build/extracted/ilkeep_pgen_1.spice --netlist build/extracted/ilkeep_rsdpffa_1.spice --out DIR`.
+The retention, chain and compare benches take PL from the extracted ilkeep_pgen_1 through kit sg13g2_buf_2 branches, which stand in for ilkeep_buf_2 until that cell exists, and a kit PMOS of 4.2 um stands in for ilkeep_hdrsw_4. The leakage and compare benches hold variant A alone until variant B is drawn, so that they run on A's extracted netlist. The fast_capture bench writes 0, 1 and 0 into variant A behind the extracted generator, whose CLK is a straight ramp with the generator's max_transition from the typical Liberty. Its script sets fast transistors with mismatch and fast resistors and capacitors itself, and runs 30 mismatch samples at the corner's supply and 25 C, where the write speeds up less than the pulse narrows. To run it at another process, supply or temperature, use `python3 benches/fast_capture.py --process tt --vdd 1.08 --temp 125 --netlist build/extracted/ilkeep_pgen_1.spice --netlist build/extracted/ilkeep_rsdpffa_1.spice --out DIR`.
 
 To run one bench while you design, use `signoff sim signoff/ilkeep.toml retention_a`. The sizing study's scripts are in `study/` and are described in `doc/flop_study.rst`.
 
