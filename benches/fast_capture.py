@@ -5,7 +5,6 @@ from __future__ import annotations
 import argparse
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -17,6 +16,7 @@ sys.path.insert(0, str(REPO))
 
 from waveforms import BenchError, Table, crossings, print_figures, read_table, run_folder, supply, value_at  # noqa: E402
 from char import liberty  # noqa: E402
+from char import simulate as ngspice  # noqa: E402
 
 GENERATOR = "ilkeep_pgen_1"
 LIBERTY = REPO / "lib" / "ilkeep_tt_1p20V_25C.lib"
@@ -37,10 +37,6 @@ DATA = (0, 1, 0)
 JUDGE_LEAD = 0.2e-9
 PASS_SHARE = 0.1
 
-# Kill a hung ngspice after this long, which fails the run
-RUN_LIMIT = 900
-
-ERROR_LINE = re.compile(r"error|aborted|timestep too small|singular matrix|no convergence|cannot|not found", re.I)
 PS = 1e12
 
 
@@ -100,29 +96,15 @@ def deck(seed: int, process: str, vdd: float, temp: float, cells: list[Path], sl
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder: Path, text: str, kit_folder: Path) -> float:
-    """Run one deck in its own folder and return ngspice's analysis time, failing on any error."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "capture.dat").unlink(missing_ok=True)
-    spiceinit = kit_folder / "libs.tech" / "ngspice" / ".spiceinit"
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + spiceinit.read_text())
-    (folder / "deck.sp").write_text(text)
-    environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)}
+def simulate(folder: Path, text: str) -> float:
+    """Run one deck in its own folder with the characteriser's runner and return ngspice's analysis time."""
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              env=environment, timeout=RUN_LIMIT)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{folder}: ngspice ran past {RUN_LIMIT} s") from None
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    problems = [line.strip() for line in log.splitlines() if ERROR_LINE.search(line)]
-    if done.returncode != 0 or problems:
-        raise BenchError(f"{folder}: ngspice exit {done.returncode}: " + "; ".join(problems[:5]))
+        log = ngspice.run(folder, text)
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from None
     found = re.findall(r"(?m)^Total analysis time \(seconds\) = (\S+)\s*$", log)
     if len(found) != 1:
-        raise BenchError(f"{folder}/run.log: {len(found)} reports of the analysis time, not one")
+        raise BenchError(f"{folder}/ngspice.log: {len(found)} reports of the analysis time, not one")
     return float(found[0])
 
 
@@ -166,7 +148,7 @@ def run_sample(seed: int, setting: Setting) -> Sample:
     models = setting.kit / "libs.tech" / "ngspice" / "models"
     kit_cells = setting.kit / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     text = deck(seed, setting.process, setting.vdd, setting.temp, setting.cells, setting.slew, models, kit_cells)
-    cpu = simulate(folder, text, setting.kit)
+    cpu = simulate(folder, text)
     vdd = setting.vdd
     table = read_table(folder / "capture.dat")
     sample = Sample(seed, pulse_widths(table, vdd), wrong_outputs(table, vdd), cpu)

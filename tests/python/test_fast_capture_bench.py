@@ -158,7 +158,7 @@ def test_unknown_process_is_refused(capsys):
 def test_missing_simulator_fails_the_run(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(BenchError, match="ngspice is not on PATH"):
-        fast_capture.simulate(tmp_path / "run", "* empty\n.end\n", fast_capture.kit())
+        fast_capture.simulate(tmp_path / "run", "* empty\n.end\n")
 
 
 def test_simulator_error_fails_the_run(monkeypatch, tmp_path):
@@ -169,7 +169,7 @@ def test_simulator_error_fails_the_run(monkeypatch, tmp_path):
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(BenchError, match="unknown subckt"):
-        fast_capture.simulate(tmp_path / "run", "* empty\n.end\n", fast_capture.kit())
+        fast_capture.simulate(tmp_path / "run", "* empty\n.end\n")
 
 
 # Second measurement
