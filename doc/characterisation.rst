@@ -73,7 +73,7 @@ Pulse generators
 
 A cell whose ``[[cell]]`` entry in ``signoff/ilkeep.toml`` has ``bench = "pulse"`` is characterised as a pulse generator, which today is ilkeep_pgen_1. Such a cell needs one input and one output, and its model needs no function. Every point of its table must give a full high pulse after the input rises. The output has to rise through 20, 50 and 80% of the supply, fall back through 80, 50 and 20%, and end within 1% of ground. After the input falls, the output has to stay below 20% and end within 1% of ground. If any point gives no full pulse, for example because the output stage cannot charge the load within the pulse, the characteriser names each such point with the highest level that the output reached and writes no file.
 
-A pulse generator has its own grid, with input slews of 0.01, 0.04, 0.1, 0.2 and 0.3 ns and loads of 1, 5, 10, 15 and 20 fF, and its Liberty gives those ends as the input's ``max_transition`` and the output's ``max_capacitance``. Drive its clock with a slew of 0.3 ns or less and load it with four buffer branches or fewer, because the tables hold nothing beyond. The chain's first inverter of ilkeep_pgen_1 switches at a higher level of CLK than its NAND, so a slower clock edge widens the pulse. In runs of the characteriser's pulse table on grids widened past the Liberty's, at 0.3, 0.5 and 1.5 ns of slew with 20 fF and at 0.5 ns with 1 and 40 fF, it gave a full pulse at every point at both corners. At tt the pulse was 245 ps wide at 0.3 ns and 20 fF, 251 ps at 0.5 ns and 20 fF, 316 ps at 1.5 ns and 20 fF, and 230 ps at 0.5 ns and 40 fF.
+A pulse generator has its own grid, with input slews of 0.01, 0.04, 0.1, 0.2 and 0.3 ns and loads of 1, 5, 10, 15 and 20 fF, and its Liberty gives those ends as the input's ``max_transition`` and the output's ``max_capacitance``. Drive its clock with a slew of 0.3 ns or less and load it with four buffer branches or fewer, because the tables hold nothing beyond. The chain's first inverter of ilkeep_pgen_1 switches at a higher level of CLK than its NAND, so a slower clock edge widens the pulse. In runs of the characteriser's pulse table on grids widened past the Liberty's, on the extracted netlist of commit 8816eae, at 0.3, 0.5 and 1.5 ns of slew with 20 fF and at 0.5 ns with 1 and 40 fF, it gave a full pulse at every point at both corners. At tt the pulse was 245 ps wide at 0.3 ns and 20 fF, 251 ps at 0.5 ns and 20 fF, 316 ps at 1.5 ns and 20 fF, and 230 ps at 0.5 ns and 40 fF.
 
 The Liberty marks the output with ``pulse_clock : rise_triggered_high_pulse`` and gives it no function. Its timing is two groups related to the input. A ``combinational_rise`` group with ``positive_unate`` holds the delay and slew of the output rising, and a ``combinational_fall`` group with ``negative_unate`` holds those of the output falling, both measured from the input's rise. The pulse width is the fall delay less the rise delay, and the Liberty gives it nowhere else. You need the two groups because no single group does both jobs. A ``non_unate`` group also lets OpenSTA time the output from the falling input, and without a generated clock on the output it then clocks a flop on the output from the falling edge of the input's clock. A ``rising_edge`` group makes the output the start of a data path, and OpenSTA then reports the flops on the output as unclocked. With the two groups, OpenSTA carries the clock through the cell, both with and without a generated clock on the output.
 
@@ -91,7 +91,7 @@ The draw stage completes each Verilog model from the committed typical Liberty w
 Cost
 ----
 
-In the characterise stage of a ``make libs`` on an 8-core machine, the inverter, the pulse generator and the tap took 10 simulations, 48 s of wall time and 104 s of ngspice CPU time at both corners. Each of the pulse generator's two tables took 39 to 48 s, because 16 to 18 of its 25 points ran again with a finer step, each of the inverter's two tables about 13 s, and each leakage run about 0.2 s.
+In the characterise stage of a ``make libs`` of commit 8816eae on an 8-core machine, the inverter, the pulse generator and the tap took 10 simulations, 48 s of wall time and 104 s of ngspice CPU time at both corners. Each of the pulse generator's two tables took 39 to 48 s, because 16 to 18 of its 25 points ran again with a finer step, each of the inverter's two tables about 13 s, and each leakage run about 0.2 s.
 
 A transient of the schematic flop (ilkeep_rsdpffa_1) over 5 ns at a 1 ps step takes 1.5 s of CPU time at tt, measured over ten runs in one ngspice process by a one-off script that is not in the repository. At that rate the flops' first Liberty, with about 9 delay arcs of 25 points and 11 constraint tables of 9 points each found in 10 bisection steps, would take about 120 CPU-minutes for both flops at both corners, and more on the extracted netlists, against a budget of 30. The flop characterisation therefore has to shorten its transients, lengthen its time step where the edges allow it, and start each bisection from its neighbour with fewer steps.
 
